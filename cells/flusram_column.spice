@@ -1,0 +1,114 @@
+.subckt flusram_column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PCHB WE D SAE Q VDD VSS
+
+* cells
+xcell0 WWL0 RWL0 WBL WBLB RBL VDD VSS flusram_cell
+xcell1 WWL1 RWL1 WBL WBLB RBL VDD VSS flusram_cell
+xcell2 WWL2 RWL2 WBL WBLB RBL VDD VSS flusram_cell
+xcell3 WWL3 RWL3 WBL WBLB RBL VDD VSS flusram_cell
+xcell4 WWL4 RWL4 WBL WBLB RBL VDD VSS flusram_cell
+xcell5 WWL5 RWL5 WBL WBLB RBL VDD VSS flusram_cell
+xcell6 WWL6 RWL6 WBL WBLB RBL VDD VSS flusram_cell
+xcell7 WWL7 RWL7 WBL WBLB RBL VDD VSS flusram_cell
+xcell8 WWL8 RWL8 WBL WBLB RBL VDD VSS flusram_cell
+xcell9 WWL9 RWL9 WBL WBLB RBL VDD VSS flusram_cell
+xcell10 WWL10 RWL10 WBL WBLB RBL VDD VSS flusram_cell
+xcell11 WWL11 RWL11 WBL WBLB RBL VDD VSS flusram_cell
+xcell12 WWL12 RWL12 WBL WBLB RBL VDD VSS flusram_cell
+xcell13 WWL13 RWL13 WBL WBLB RBL VDD VSS flusram_cell
+xcell14 WWL14 RWL14 WBL WBLB RBL VDD VSS flusram_cell
+xcell15 WWL15 RWL15 WBL WBLB RBL VDD VSS flusram_cell
+
+* read bitline precharge
+* no keeper: RBL floats high only for the read, and the worst leakage of 15 stored ones takes it down a few mV in that time
+xpre RBL PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ restores RBL within 60 ns at ss_cold
+
+* sense stage
+* the NMOS near its current peak (l=0.25u) against a narrow short PMOS puts VM near 0.22 V at tt
+* and below 0.3 V at sf_cold; the replica detector is the same pair
+xsense_p SO RBL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsense_n SO RBL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* capture flop
+* C2MOS master-slave, transparent master while SAE is low, so Q moves only on the rising edge.
+* NMOS at l=0.25u like the read stack, so the setup time follows the cell and the replica over corners
+* instead of the far slower minimum-length library flop.
+xck_p SAEB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ local clock inverter
+xck_n SAEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_p1 m_p SO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ master input, open while SAE is low
+xm_p2 M SAE m_p VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_n2 M SAEB m_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_n1 m_n SO VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmi_p MB M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master loop
+xmi_n MB M VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmk_p1 mk_p MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmk_p2 M SAEB mk_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmk_n2 M SAE mk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmk_n1 mk_n MB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xs_p1 s_p M VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ slave input, open while SAE is high
+xs_p2 S SAEB s_p VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xsi_p SB S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ slave loop
+xsi_n SB S VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsk_p1 sk_p SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsk_p2 S SAE sk_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsk_n2 S SAEB sk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsk_n1 sk_n SB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* output driver
+xout Q SB VDD VSS sg13g2_inv_2
+
+* write driver
+* WE low parks both lines at VDD: nothing floats, the cross-coupled pair carries no current, and the
+* addressed cell never sees the previous word
+xdata DB D VDD VSS sg13g2_inv_1
+xpd_bl WBL DB nbl VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ l=0.35u: peak NMOS current, wins at sf_cold
+xen_bl nbl WE VSS VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpd_blb WBLB D nblb VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xen_blb nblb WE VSS VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xcc_bl WBL WBLB VDD VDD sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long and weak: loses to the pull-down even at sf_cold
+xcc_blb WBLB WBL VDD VDD sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xidle_bl WBL WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ restores a line in the clock-low phase
+xidle_blb WBLB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* estimated wire
+cw_wbl WBL VSS 8f
+cw_wblb WBLB VSS 8f
+cw_rbl RBL VSS 8f
+cw_wwl0 WWL0 VSS 0.6f
+cw_wwl1 WWL1 VSS 0.6f
+cw_wwl2 WWL2 VSS 0.6f
+cw_wwl3 WWL3 VSS 0.6f
+cw_wwl4 WWL4 VSS 0.6f
+cw_wwl5 WWL5 VSS 0.6f
+cw_wwl6 WWL6 VSS 0.6f
+cw_wwl7 WWL7 VSS 0.6f
+cw_wwl8 WWL8 VSS 0.6f
+cw_wwl9 WWL9 VSS 0.6f
+cw_wwl10 WWL10 VSS 0.6f
+cw_wwl11 WWL11 VSS 0.6f
+cw_wwl12 WWL12 VSS 0.6f
+cw_wwl13 WWL13 VSS 0.6f
+cw_wwl14 WWL14 VSS 0.6f
+cw_wwl15 WWL15 VSS 0.6f
+cw_rwl0 RWL0 VSS 0.6f
+cw_rwl1 RWL1 VSS 0.6f
+cw_rwl2 RWL2 VSS 0.6f
+cw_rwl3 RWL3 VSS 0.6f
+cw_rwl4 RWL4 VSS 0.6f
+cw_rwl5 RWL5 VSS 0.6f
+cw_rwl6 RWL6 VSS 0.6f
+cw_rwl7 RWL7 VSS 0.6f
+cw_rwl8 RWL8 VSS 0.6f
+cw_rwl9 RWL9 VSS 0.6f
+cw_rwl10 RWL10 VSS 0.6f
+cw_rwl11 RWL11 VSS 0.6f
+cw_rwl12 RWL12 VSS 0.6f
+cw_rwl13 RWL13 VSS 0.6f
+cw_rwl14 RWL14 VSS 0.6f
+cw_rwl15 RWL15 VSS 0.6f
+cw_pchb PCHB VSS 0.6f
+cw_we WE VSS 0.6f
+cw_sae SAE VSS 0.6f
+
+.ends flusram_column

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. Each finding below was shown by a failing case, worked by hand from the kit's
+process limits and standard-cell netlists. The plan was fixed before the blocks were designed. The last column
+names the bench or run that covers the case in this project, or says plainly that none does yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read timed by the clock-high phase did not fit at ss_cold. Kit devices slow 15 to 20 times from tt to
+       ss_cold, so CLK falling dropped the replica wordline and precharged the replica bitline before SAE rose,
+       and every read of the march returned the previous word.
+     - high
+     - The read is self-timed. SAE ends it, CLK falling plays no part, and the next rising edge is the backstop.
+     - march at ss_cold and sf_cold (figures sae_ns and late_reads); scripts/devices.tcl measures the slow-down
+       of a kit gate and of the read stack.
+   * - R2
+     - Input latches opened on CLK falling, the edge that also ended a write, so a new address reached the
+       decoder while WWL was still high and corrupted another row. A deselected cycle did the same.
+     - high
+     - The latches are transparent only while CLK is low and WWLEN, RWLEN and WE are low at their far ends.
+     - march at every corner changes A and D at the hold limit after each rising edge and just after each falling
+       edge, and runs a write, a deselected cycle to another row and reads of both rows (deselect_bits_ok).
+   * - R3
+     - One code of guard did not cover the drift of a weak cell from the trim point (27 C, 0.5 V) to 0 C and
+       0.45 V, and "at most code 7" dropped the guard silently.
+     - high
+     - Code steps of 1.3 to 1.6 times, VDD - VM at least 230 mV at tt and 150 mV at sf_cold, and a die is
+       rejected when no code or only code 7 passes.
+     - read_margin at every corner with the code chosen at 27 C and 0.5 V; read_margin_mismatch at tt and
+       sf_cold; tcltest cases of the trim choice for no passing code and for only code 7.
+   * - R4
+     - Identical replica stacks with steps of at most 20% could not span the range that a weak cell needs without
+       hundreds of dummy cells, which broke the standby, energy and wordline-load budgets.
+     - high
+     - A few fixed replica stacks and a load switched in geometric steps, RBLR swinging only to VM, RWLR loaded
+       like a row, and every replica device counted in the budgets.
+     - standby at ff_hot and active at tt on the whole macro with the replica; the replica bench prints the
+       sense delay at each code and the ratio between neighbouring codes.
+   * - R5
+     - A whole-macro march inside every trimmed bench, eight codes at five corners and macro-level faults took
+       about four times the CI budget.
+     - medium
+     - The trim is split into a column search, used by every bench that needs a code, and the confirming march,
+       run only by the march bench.
+     - the README's bench table gives each bench's run count and measured time; .ci/run prints the wall time.
+   * - R6
+     - WE and WWL rose together, so the addressed cell first saw the previous word on the write bitlines and the
+       driver fought a fully-on cross-coupled PMOS.
+     - medium
+     - WE leads WWLEN by more than a write-bitline flip, and the cross-coupled PMOS are long and weak.
+     - march at sf_cold (figures we_lead_ns and write_ns).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A die that trims to a late code passes at 27 C and 0.5 V, but at ss_cold the sense delay of codes 6 and
+       7 overruns the 500 ns cycle, and no row runs a late code there.
+     - high
+     - pending
+     - pending
+   * - S2
+     - The code is trimmed on one column, but all 256 cells share it. A cell in another column that is two times
+       weaker than the searched column reads with almost no margin at 27 C and fails at 0 C and 0.45 V.
+     - high
+     - pending
+     - pending
+   * - S3
+     - The write margin is a DC sweep with unlimited time. A cell whose access devices are two times weaker
+       meets it and still does not flip within the wordline pulse that a 200 ns clock-high phase leaves at
+       sf_cold.
+     - high
+     - pending
+     - pending

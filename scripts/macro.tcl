@@ -1,0 +1,285 @@
+package require Tcl 8.6
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval macro {
+    # cycle and pins
+    variable period 500e-9
+    variable edge 2e-9
+    variable power_up 1e-6
+    variable source_ohms 2000
+    variable supply_ohms 5
+    variable load 5e-15
+
+    # input hold time after the rising edge, by corner (datasheet)
+    variable hold {tt 20e-9 ff_hot 10e-9 fs_hot 10e-9 ss_cold 250e-9 sf_cold 250e-9}
+    # inputs of the next cycle follow the falling edge by this much
+    variable after_fall 5e-9
+
+    # clock stopped low before cycle N for a time: {N seconds ...}
+    variable pause {}
+}
+
+# checkerboard word of a row: bit c holds (row + c) mod 2, inverted on request
+proc macro::checkerboard {row inverse} {
+    set word 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {(($row + $bit) % 2) != $inverse} {
+            set word [expr {$word | (1 << $bit)}]
+        }
+    }
+    return $word
+}
+
+proc macro::edge_time {k} {
+    variable power_up
+    variable period
+    variable pause
+    set time [expr {$power_up + $k * $period}]
+    foreach {after length} $pause {
+        if {$k >= $after} {
+            set time [expr {$time + $length}]
+        }
+    }
+    return $time
+}
+
+# operations: {write ADDR WORD} {read ADDR} {deselect ADDR WORD}
+proc macro::validate {operations} {
+    foreach op $operations {
+        lassign $op kind addr word
+        if {$kind ni {write read deselect}} {
+            error "macro: unknown operation '$kind'"
+        }
+        if {![string is integer -strict $addr] || $addr < 0 || $addr > 15} {
+            error "macro: address '$addr' out of range"
+        }
+        if {$kind ne "read" && (![string is integer -strict $word] || $word < 0 || $word > 0xffff)} {
+            error "macro: data '$word' out of range"
+        }
+    }
+}
+
+# pin levels of one operation, and the scrambled levels held after the hold time
+proc macro::levels {op} {
+    lassign $op kind addr word
+    if {$word eq ""} {
+        set word 0
+    }
+    set levels [dict create CEN [expr {$kind eq "deselect"}] WEN [expr {$kind eq "read"}]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set levels A$bit [expr {($addr >> $bit) & 1}]
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        dict set levels D$bit [expr {($word >> $bit) & 1}]
+    }
+    return $levels
+}
+
+proc macro::scrambled {levels} {
+    dict for {pin level} $levels {
+        if {[string match {[AD]*} $pin]} {
+            dict set levels $pin [expr {1 - $level}]
+        }
+    }
+    return $levels
+}
+
+# piecewise-linear source text of one pin from a list of {time level}
+proc macro::pwl {name node changes vdd} {
+    variable edge
+    variable source_ohms
+    set points [list 0 [expr {[lindex $changes 0 1] * $vdd}]]
+    set level [lindex $changes 0 1]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time next
+        if {$next == $level} {
+            continue
+        }
+        lappend points [format %.4e $time] [expr {$level * $vdd}] [format %.4e [expr {$time + $edge}]] [expr {$next * $vdd}]
+        set level $next
+    }
+    set lines [list "v$name ${node}_src 0 pwl("]
+    foreach {t v} $points {
+        lappend lines "+ $t $v"
+    }
+    lappend lines "+ )" "r$name ${node}_src $node $source_ohms"
+    return [join $lines \n]
+}
+
+# the whole deck for a list of operations
+proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {}}} {
+    variable period
+    variable hold
+    variable after_fall
+    variable power_up
+    variable supply_ohms
+    variable load
+    variable edge
+    validate $operations
+    if {![dict exists $hold $corner]} {
+        error "macro: no hold time for corner $corner"
+    }
+    set hold_time [dict get $hold $corner]
+    if {$hold_time + 2 * $edge >= $period / 2 + $after_fall} {
+        error "macro: hold time [expr {$hold_time * 1e9}] ns reaches the next inputs"
+    }
+    set cycles [llength $operations]
+    set stop [expr {[edge_time $cycles] + 20e-9}]
+
+    # pin schedule
+    set schedule [dict create]
+    set first [levels [lindex $operations 0]]
+    dict for {pin level} $first {
+        dict set schedule $pin [list [list 0 $level]]
+    }
+    set k 0
+    foreach op $operations {
+        set rise [edge_time $k]
+        set now [levels $op]
+        if {$k > 0} {
+            dict for {pin level} $now {
+                dict lappend schedule $pin [list [expr {[edge_time [expr {$k - 1}]] + $period / 2 + $after_fall}] $level]
+            }
+        }
+        dict for {pin level} [scrambled $now] {
+            if {[string match {[AD]*} $pin]} {
+                dict lappend schedule $pin [list [expr {$rise + $hold_time}] $level]
+            }
+        }
+        incr k
+    }
+    set clock [list {0 0}]
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend clock [list [edge_time $k] 1] [list [expr {[edge_time $k] + $period / 2}] 0]
+    }
+    dict set schedule CLK $clock
+    for {set bit 0} {$bit < 3} {incr bit} {
+        dict set schedule TRIM$bit [list [list 0 [expr {($code >> $bit) & 1}]]]
+    }
+
+    set text [list "* flusram macro, $cycles cycles at $corner, trim code $code" \
+        [string trim $header] ".include $netlist" \
+        ".include cells/flusram_column.spice" ".include cells/flusram.spice" ""]
+
+    # supply with a real ramp through the source impedance
+    if {![llength $supply]} {
+        set supply [list 0 0 200e-9 $vdd]
+    }
+    lappend text "vsupply vdd_src 0 pwl([join [lmap value $supply {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" ""
+
+    # pins
+    set pins [list CLK CEN WEN]
+    for {set bit 0} {$bit < 4} {incr bit} { lappend pins A$bit }
+    for {set bit 0} {$bit < 16} {incr bit} { lappend pins D$bit }
+    lappend pins TRIM0 TRIM1 TRIM2
+    foreach pin $pins {
+        lappend text [pwl [string tolower $pin] [string tolower $pin] [dict get $schedule $pin] $vdd]
+    }
+    set outputs {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend outputs q$bit
+        lappend text "cload$bit q$bit 0 $load"
+    }
+    lappend text "" "xdut [join [lrange [string tolower $pins] 0 end-3]] trim0 trim1 trim2 [join $outputs] vdd 0 flusram" ""
+    lappend text {*}$extra
+    lappend text ".end"
+    return [join $text \n]
+}
+
+# data output sampled just before the next rising edge of each read
+proc macro::read_samples {operations} {
+    set samples {}
+    set k 0
+    foreach op $operations {
+        if {[lindex $op 0] eq "read"} {
+            lappend samples $k [expr {[edge_time [expr {$k + 1}]] - 2e-9}]
+        }
+        incr k
+    }
+    return $samples
+}
+
+proc macro::sample_measures {operations} {
+    set lines {}
+    foreach {k time} [read_samples $operations] {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend lines "meas tran q${k}_$bit find v(q$bit) at=[format %.4e $time]"
+            lappend lines "echo \"q${k}_$bit = \$&q${k}_$bit\""
+        }
+    }
+    return $lines
+}
+
+# expected word of every read, following the writes in order
+proc macro::expected {operations} {
+    set memory [dict create]
+    set result [dict create]
+    set k 0
+    foreach op $operations {
+        lassign $op kind addr word
+        switch $kind {
+            write { dict set memory $addr $word }
+            read {
+                if {![dict exists $memory $addr]} {
+                    error "macro: read of row $addr before any write"
+                }
+                dict set result $k [dict get $memory $addr]
+            }
+        }
+        incr k
+    }
+    return $result
+}
+
+# correct bits of every read, from the sampled outputs
+proc macro::check {operations values vdd} {
+    set expected [expected $operations]
+    set good 0
+    set bad {}
+    dict for {k word} $expected {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            set level [dict get $values q${k}_$bit]
+            set read [expr {$level > $vdd / 2}]
+            if {$read == (($word >> $bit) & 1)} {
+                incr good
+            } else {
+                lappend bad "cycle $k bit $bit"
+            }
+        }
+    }
+    return [list $good $bad]
+}
+
+# time from each rising edge of a read to the rising edge of SAE
+proc macro::sae_times {operations wave vdd} {
+    variable period
+    set times {}
+    set late 0
+    set k 0
+    foreach op $operations {
+        if {[lindex $op 0] eq "read"} {
+            set rise [expr {[edge_time $k] + 1e-9}]
+            if {[catch {wave::cross $wave sae [expr {$vdd / 2}] rise $rise} time]} {
+                incr late
+            } else {
+                set delay [expr {$time - [edge_time $k]}]
+                if {$delay > $period} {
+                    incr late
+                }
+                lappend times $delay
+            }
+        }
+        incr k
+    }
+    return [list $times $late]
+}
+
+# vectors of the data outputs
+proc macro::outputs {} {
+    set vectors {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend vectors v(q$bit)
+    }
+    return $vectors
+}

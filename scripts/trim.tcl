@@ -1,0 +1,559 @@
+package require Tcl 8.6
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval trim {
+    namespace export margin worst choose search measure simulate figures slot
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable column [file join $root cells flusram_column.spice]
+
+    # trim point and pass mark
+    variable trim_temp 27
+    variable trim_vdd 0.5
+    variable limit_mv 60
+    variable codes 8
+
+    # one read slot, seconds from the slot start
+    variable slot 500e-9
+    variable trim_at 5e-9
+    variable release_at 40e-9
+    variable wordline_at 50e-9
+    variable wordline_off 400e-9
+    variable precharge_at 410e-9
+    variable edge 2e-9
+
+    # capture loads of the columns that the deck leaves out
+    variable other_columns 14
+}
+
+# margins
+
+proc trim::margin {value v_rbl vm} {
+    foreach {label number} [list "RBL voltage" $v_rbl "trip point" $vm] {
+        if {![spice::is_number $number]} {
+            error "trim::margin: $label $number is not a number"
+        }
+    }
+    switch -- $value {
+        1 {return [expr {$vm - $v_rbl}]}
+        0 {return [expr {$v_rbl - $vm}]}
+        default {error "trim::margin: the stored value must be 0 or 1, not $value"}
+    }
+}
+
+proc trim::worst {margins} {
+    if {![llength $margins]} {
+        error "trim::worst: no margins"
+    }
+    set smallest {}
+    foreach margin $margins {
+        if {![spice::is_number $margin]} {
+            error "trim::worst: $margin is not a number"
+        }
+        if {$smallest eq "" || $margin < $smallest} {
+            set smallest $margin
+        }
+    }
+    return [expr {double($smallest)}]
+}
+
+proc trim::choose {margins limit_mv} {
+    variable codes
+    if {[llength $margins] != $codes} {
+        error "trim::choose: [llength $margins] margins given, one for each of the $codes codes expected"
+    }
+    if {![spice::is_number $limit_mv]} {
+        error "trim::choose: limit $limit_mv is not a number"
+    }
+    foreach margin $margins {
+        if {![spice::is_number $margin]} {
+            error "trim::choose: margin $margin is not a number"
+        }
+    }
+
+    set first -1
+    for {set code 0} {$code < $codes} {incr code} {
+        if {[lindex $margins $code] >= $limit_mv} {
+            set first $code
+            break
+        }
+    }
+
+    if {$first < 0} {
+        set best [tcl::mathfunc::max {*}$margins]
+        error "rejected: no code reaches $limit_mv mV (best [format %.1f $best] mV)"
+    }
+    if {$first == $codes - 1} {
+        error "rejected: only code $first reaches $limit_mv mV, which leaves no code of guard"
+    }
+    return [expr {$first + 1}]
+}
+
+# one read from a record of rbl0, rbl1 and sae (volts, seconds)
+
+proc trim::read_at {wave vdd vm0 vm1 after} {
+    foreach {label number} [list supply $vdd "trip point" $vm0 "trip point" $vm1] {
+        if {![spice::is_number $number] || $number <= 0} {
+            error "trim::read_at: $label $number is not a positive number"
+        }
+    }
+    set half [expr {$vdd / 2.0}]
+    set sae [wave::cross $wave sae $half rise $after]
+    set margin0 [trim::margin 0 [wave::at $wave rbl0 $sae] $vm0]
+    set margin1 [trim::margin 1 [wave::at $wave rbl1 $sae] $vm1]
+    return [dict create sae $sae margin0 $margin0 margin1 $margin1 \
+        margin [trim::worst [list $margin0 $margin1]]]
+}
+
+# sense trip point from a .dc sweep of RBL: the input where the output falls through VDD/2
+
+proc trim::trip {wave name vdd} {
+    if {![spice::is_number $vdd] || $vdd <= 0} {
+        error "trim::trip: supply $vdd is not a positive number"
+    }
+    return [wave::cross $wave $name [expr {$vdd / 2.0}] fall]
+}
+
+# netlist reading
+
+proc trim::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        regsub {\s[$;].*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+proc trim::subckt {text name} {
+    set inside 0
+    set body {}
+    foreach card [trim::cards $text] {
+        set words [regexp -all -inline {\S+} $card]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+                set inside 1
+                set ports [lrange $words 2 end]
+            }
+        } elseif {$keyword eq ".ends"} {
+            return [dict create ports $ports cards $body]
+        } else {
+            lappend body $words
+        }
+    }
+    error "trim: no subcircuit $name"
+}
+
+# nodes of a subcircuit instance card, without its name, model and parameters
+proc trim::instance {words} {
+    set nodes {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend nodes $word
+    }
+    return [list [lrange $nodes 0 end-1] [lindex $nodes end]]
+}
+
+proc trim::is_mos {model} {
+    string match -nocase sg13_lv_?mos $model
+}
+
+proc trim::included {header} {
+    set files {}
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            lappend files $path
+        }
+    }
+    return $files
+}
+
+proc trim::pins {header netlist cell} {
+    foreach path [list $netlist {*}[trim::included $header]] {
+        if {![file isfile $path]} {
+            continue
+        }
+        set text [spice::read_text $path]
+        if {[regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> pins]} {
+            return [regexp -all -inline {\S+} $pins]
+        }
+    }
+    error "trim: no definition of $cell in the netlist or the header's includes"
+}
+
+# what the column deck needs from the column: cells by row, RBL, sense output, SAE loads
+proc trim::column_map {header netlist} {
+    variable column
+    if {![file isfile $column]} {
+        error "trim: no column netlist at $column"
+    }
+    set col [trim::subckt [spice::read_text $column] flusram_column]
+    set cell [trim::subckt [spice::read_text $netlist] flusram_cell]
+    set cell_nets [string tolower [join [lmap card [dict get $cell cards] {lrange $card 1 4}]]]
+    foreach node {q qb} {
+        if {$node ni $cell_nets} {
+            error "trim: the bit cell has no latch node $node"
+        }
+    }
+
+    # every element as its nodes, each node with the role it plays
+    set rows [dict create]
+    set rbl {}
+    set elements {}
+    foreach card [dict get $col cards] {
+        set name [lindex $card 0]
+        switch -- [string tolower [string index $name 0]] {
+            c - r {
+                set nodes [string tolower [lrange $card 1 2]]
+                set roles {passive passive}
+            }
+            x {
+                lassign [trim::instance $card] nodes model
+                set nodes [string tolower $nodes]
+                if {[string equal -nocase $model flusram_cell]} {
+                    if {![regexp -nocase {^RWL([0-9]+)$} [lindex $nodes 1] -> row]} {
+                        error "trim: cell $name does not sit on a row wordline"
+                    }
+                    dict set rows $row $name
+                    lappend rbl [lindex $nodes 4]
+                    set roles [lrepeat 7 cell]
+                } elseif {[trim::is_mos $model]} {
+                    set roles {drain gate source body}
+                } else {
+                    set pins [trim::pins $header $netlist $model]
+                    if {[llength $pins] != [llength $nodes]} {
+                        error "trim: $name has [llength $nodes] nodes and $model [llength $pins] pins"
+                    }
+                    set roles [lmap pin $pins {
+                        expr {[regexp -nocase {^(Q|Q_N|Y|X|Z|GCLK|L_HI|L_LO)$} $pin] ? "output" : "input"}
+                    }]
+                }
+            }
+            default {
+                error "trim: the column holds an element of unknown kind ($name)"
+            }
+        }
+        lappend elements [list $card $nodes $roles]
+    }
+
+    if {[dict size $rows] != 16} {
+        error "trim: the column has [dict size $rows] cells on row wordlines, 16 expected"
+    }
+    set rbl [lsort -unique $rbl]
+    if {[llength $rbl] != 1} {
+        error "trim: the cells of the column share no single read bitline ($rbl)"
+    }
+    set rbl [lindex $rbl 0]
+
+    set sense {}
+    foreach element $elements {
+        lassign $element card nodes roles
+        if {[lindex $roles 1] eq "gate" && [lindex $nodes 1] eq $rbl} {
+            lappend sense [lindex $nodes 0]
+        } elseif {"input" in $roles && [lindex $nodes [lsearch $roles input]] eq $rbl && [llength $nodes] == 4} {
+            lappend sense [lindex $nodes [lsearch $roles output]]
+        }
+    }
+    set sense [lsort -unique $sense]
+    if {[llength $sense] != 1} {
+        error "trim: no single sense output driven from $rbl ($sense)"
+    }
+    set sense [lindex $sense 0]
+
+    # everything that SAE reaches through inner nets, up to the sense output and the ports
+    set stops [list {*}[string tolower [dict get $col ports]] $rbl $sense]
+    set open {sae}
+    set seen {}
+    set loads {}
+    set taken {}
+    while {[llength $open]} {
+        set open [lassign $open net]
+        lappend seen $net
+        foreach element $elements {
+            lassign $element card nodes roles
+            if {$net ni $nodes || $card in $taken} {
+                continue
+            }
+            if {"cell" in $roles} {
+                error "trim: SAE reaches a bit cell through [join $nodes]"
+            }
+            lappend taken $card
+            lappend loads $element
+            foreach node $nodes {
+                if {$node ni $stops && $node ni $seen && $node ni $open} {
+                    lappend open $node
+                }
+            }
+        }
+    }
+    if {![llength $loads]} {
+        error "trim: nothing in the column is clocked by SAE"
+    }
+    return [dict create rows $rows rbl $rbl sense $sense stops $stops loads $loads]
+}
+
+# copies of the SAE loads for the columns that the deck leaves out
+proc trim::load_cards {map copies} {
+    set top {sae sae vdd vdd vss 0}
+    set stops [dict get $map stops]
+    set cards {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        foreach element [dict get $map loads] {
+            lassign $element card nodes roles
+            set mapped {}
+            foreach node $nodes role $roles {
+                if {[dict exists $top $node]} {
+                    lappend mapped [dict get $top $node]
+                } elseif {$node in $stops && $role in {gate input}} {
+                    # an input from outside the load is held low
+                    lappend mapped 0
+                } elseif {$node in $stops && $role eq "passive"} {
+                    error "trim: SAE load [lindex $card 0] ends on $node"
+                } else {
+                    lappend mapped load${copy}_$node
+                }
+            }
+            set tail [lrange $card [expr {[llength $nodes] + 1}] end]
+            lappend cards [join [list [lindex $card 0]_$copy {*}$mapped {*}$tail]]
+        }
+    }
+    return $cards
+}
+
+proc trim::pwl {points} {
+    set pairs {}
+    foreach {t value} $points {
+        lappend pairs "[format %.4g $t] $value"
+    }
+    return "pwl([join $pairs { }])"
+}
+
+# one deck for every use: only .temp and .param vdd differ between its runs
+proc trim::deck {header netlist} {
+    variable column
+    variable codes
+    variable slot
+    variable trim_at
+    variable release_at
+    variable wordline_at
+    variable wordline_off
+    variable precharge_at
+    variable edge
+    variable other_columns
+
+    set map [trim::column_map $header $netlist]
+    set rbl [dict get $map rbl]
+    set sense [dict get $map sense]
+
+    # bench sources, one read slot per code
+    set pchb {0 0}
+    set rwl {0 0}
+    set trims {{0 0} {0 0} {0 0}}
+    for {set code 0} {$code < $codes} {incr code} {
+        set start [expr {$code * $slot}]
+        if {$code > 0} {
+            for {set bit 0} {$bit < 3} {incr bit} {
+                set before [expr {(($code - 1) >> $bit) & 1 ? "{vdd}" : "0"}]
+                set after [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+                lset trims $bit [list {*}[lindex $trims $bit] \
+                    [expr {$start + $trim_at}] $before [expr {$start + $trim_at + $edge}] $after]
+            }
+        }
+        lappend pchb [expr {$start + $release_at}] 0 [expr {$start + $release_at + $edge}] "{vdd}" \
+            [expr {$start + $precharge_at}] "{vdd}" [expr {$start + $precharge_at + $edge}] 0
+        lappend rwl [expr {$start + $wordline_at}] 0 [expr {$start + $wordline_at + $edge}] "{vdd}" \
+            [expr {$start + $wordline_off}] "{vdd}" [expr {$start + $wordline_off + $edge}] 0
+    }
+    set stop [expr {$codes * $slot}]
+
+    set wwl [lrepeat 16 0]
+    set rwls [list rwl {*}[lrepeat 15 0]]
+    set lines [list "* flusram column read at trim codes 0 to [expr {$codes - 1}]" \
+        $header ".include \"$netlist\"" ".include \"$column\"" ""]
+
+    lappend lines "* supply and bench drive" \
+        "vdd vdd 0 {vdd}" \
+        "vpchb pchb_src 0 [trim::pwl $pchb]" \
+        "rpchb pchb_src pchb 1k" \
+        "vrwl rwl_src 0 [trim::pwl $rwl]" \
+        "rrwl rwl_src rwl 1k"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "vtrim$bit trim${bit}_src 0 [trim::pwl [lindex $trims $bit]]" \
+            "rtrim$bit trim${bit}_src trim$bit 1k"
+    }
+
+    # column a holds 0 under fifteen 1s, column b holds 1 under fifteen 0s
+    lappend lines "" "* columns, with write idle" \
+        "xcola [join $wwl] [join $rwls] pchb 0 0 sae qa vdd 0 flusram_column" \
+        "xcolb [join $wwl] [join $rwls] pchb 0 0 sae qb vdd 0 flusram_column" \
+        "xqa qa_load qa vdd 0 sg13g2_inv_1" \
+        "xqb qb_load qb vdd 0 sg13g2_inv_1"
+    set states {}
+    dict for {row cell} [dict get $map rows] {
+        set a [expr {$row == 0 ? 0 : 1}]
+        foreach instance {xcola xcolb} value [list $a [expr {1 - $a}]] {
+            set high "v($instance.$cell.[expr {$value ? "q" : "qb"}])={vdd}"
+            set low "v($instance.$cell.[expr {$value ? "qb" : "q"}])=0"
+            lappend states $high $low
+        }
+    }
+    lappend lines ".ic [join $states]"
+
+    lappend lines "" "* replica and the SAE loads of the other columns" \
+        "xreplica rwl trim0 trim1 trim2 pchb sae vdd 0 flusram_replica" \
+        {*}[trim::load_cards $map $other_columns]
+
+    # 1e15 ohm leaves the read alone, 1 ohm forces RBL for the trip point sweep
+    lappend lines "" "* trip point force" \
+        "rforcea xcola.$rbl force 1e15" \
+        "rforceb xcolb.$rbl force 1e15" \
+        "vforce force 0 {vdd}"
+
+    lappend lines "" ".control" \
+        "save v(rwl) v(sae) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense)" \
+        "tran 0.1n [format %.4g $stop] 0 1n" \
+        "wrdata read.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl)" \
+        "alter rforcea = 1" \
+        "alter rforceb = 1" \
+        "dc vforce 0 0.6 0.5m" \
+        "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense)" \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# every analysis in the log ran at the temperature asked for
+proc trim::check_temperature {log temp analyses} {
+    set seen [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $log]
+    if {[llength $seen] / 2 != $analyses} {
+        error "trim: the log shows [expr {[llength $seen] / 2}] analysis temperatures, $analyses expected"
+    }
+    foreach {-> shown} $seen {
+        if {![spice::is_number $shown] || abs($shown - $temp) > 1e-6} {
+            error "trim: an analysis ran at $shown C, not at $temp C"
+        }
+    }
+}
+
+proc trim::write_file {path text} {
+    set channel [open $path w]
+    try {
+        puts $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+# run the column deck at the header's conditions and read every slot
+proc trim::simulate {header netlist dir} {
+    variable codes
+    variable slot
+    variable wordline_at
+    variable wordline_off
+
+    if {![file isfile $netlist]} {
+        error "trim: no netlist at $netlist"
+    }
+    set conditions [spice::conditions $header]
+    set vdd [dict get $conditions vdd]
+    set temp [dict get $conditions temp]
+
+    file mkdir $dir
+    foreach stale {read.dat trip.dat} {
+        file delete -force [file join $dir $stale]
+    }
+    set deck [file join $dir column.sp]
+    trim::write_file $deck [trim::deck $header $netlist]
+    set log [spice::run $deck]
+
+    trim::check_temperature $log $temp 2
+
+    set trip [wave::read [file join $dir trip.dat] {sense0 sense1}]
+    set vm0 [trim::trip $trip sense0 $vdd]
+    set vm1 [trim::trip $trip sense1 $vdd]
+
+    set record [wave::read [file join $dir read.dat] {rbl0 rbl1 sae rwl}]
+    set half [expr {$vdd / 2.0}]
+    set reads {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set start [expr {$code * $slot + $wordline_at}]
+        set stop [expr {$code * $slot + $wordline_off}]
+        set result [catch {
+            if {[wave::at $record sae $start] >= $half} {
+                error "SAE is still high as the read at code $code starts"
+            }
+            set rise [wave::cross $record rwl $half rise $start]
+            set read [trim::read_at $record $vdd $vm0 $vm1 $start]
+            if {[dict get $read sae] > $stop} {
+                error "SAE rose only after the wordline fell at code $code"
+            }
+            dict set read sae_ns [expr {([dict get $read sae] - $rise) * 1e9}]
+        } message]
+        if {$result} {
+            lappend reads [dict create error $message]
+        } else {
+            lappend reads $read
+        }
+    }
+    return [dict create vdd $vdd temp $temp vm [list $vm0 $vm1] reads $reads deck $deck]
+}
+
+proc trim::slot {run code} {
+    variable codes
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "trim: code $code is outside 0 to [expr {$codes - 1}]"
+    }
+    set read [lindex [dict get $run reads] $code]
+    if {[dict exists $read error]} {
+        error "trim: the read at code $code failed: [dict get $read error]"
+    }
+    return $read
+}
+
+# search at the trim point; margins in mV, index = code
+proc trim::search {header netlist dir} {
+    variable trim_temp
+    variable trim_vdd
+    variable limit_mv
+    variable codes
+
+    set run [trim::simulate [spice::header_at $header $trim_temp $trim_vdd] $netlist $dir]
+    set margins {}
+    set delays {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set read [trim::slot $run $code]
+        lappend margins [expr {[dict get $read margin] * 1e3}]
+        lappend delays [dict get $read sae_ns]
+    }
+    if {[catch {trim::choose $margins $limit_mv} code]} {
+        error "$code, margins by code [join [lmap margin $margins {format %.1f $margin}] {, }] mV"
+    }
+    return [dict create code $code margins $margins vm [dict get $run vm] sae_ns $delays run $run]
+}
+
+# the read at one code at the header's own conditions; margins in mV
+proc trim::measure {header netlist dir code} {
+    set run [trim::simulate $header $netlist $dir]
+    return [trim::figures $run $code]
+}
+
+proc trim::figures {run code} {
+    set read [trim::slot $run $code]
+    return [dict create \
+        margin1 [expr {[dict get $read margin1] * 1e3}] \
+        margin0 [expr {[dict get $read margin0] * 1e3}] \
+        margin [expr {[dict get $read margin] * 1e3}] \
+        vm [dict get $run vm] \
+        sae_ns [dict get $read sae_ns]]
+}
