@@ -11,7 +11,8 @@ test:
 
 # the macro writes and reads a checkerboard at the typical corner
 march:
-	$(SIGNOFF) sim $(CONFIG) march --corner tt
+	$(SIGNOFF) sim $(CONFIG) march --corner tt --out build/march
+	grep -h "read row\|bits_ok\|trim search" build/march/spec/march/tt/command.log
 
 # every locked row at every corner
 signoff:

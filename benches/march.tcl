@@ -79,6 +79,18 @@ foreach miss [lrange $misses 0 9] {
     puts "miss: $miss"
 }
 
+# words read back
+set expected [macro::expected $operations]
+dict for {k word} $expected {
+    set read 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {[dict get $values q${k}_$bit] > $vdd / 2} {
+            set read [expr {$read | (1 << $bit)}]
+        }
+    }
+    puts [format "cycle %2d read row %2d: 0x%04x, written 0x%04x" $k [lindex $operations $k 1] $read $word]
+}
+
 # sense-enable timing
 set wave [wave::read [file join $dir march.dat] [lmap probe $probes {string range $probe 2 end-1}]]
 dict set wave sae [dict get $wave xdut.sae]

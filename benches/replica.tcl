@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
+set trim::reltol 1e-4
 
 set header [spice::read_text $env(SIGNOFF_HEADER)]
 set netlist $env(SIGNOFF_NETLIST)
@@ -7,28 +8,41 @@ set dir $env(SIGNOFF_DIR)
 
 if {[catch {
     set run [trim::simulate $header $netlist [file join $dir codes]]
-    set delays {}
+    set reads {}
     for {set code 0} {$code < $trim::codes} {incr code} {
-        lappend delays [dict get [trim::slot $run $code] sae_ns]
+        lappend reads [trim::slot $run $code]
     }
 } message]} {
     puts stderr "replica sweep failed: $message"
     exit 1
 }
 
+# replica time to trip over the cell's time to swing RBL by the same amount
+set trips {}
+for {set code 0} {$code < $trim::codes} {incr code} {
+    set read [lindex $reads $code]
+    set trip [dict get $read trip_ns]
+    set cell [dict get $read cell_ns]
+    if {$trip <= 0 || $cell <= 0} {
+        puts stderr "the replica or the cell at code $code trips before RWLR rises"
+        exit 1
+    }
+    lappend trips $trip
+    puts [format "code %d: RWLR to RBLR trip %.3f ns, to SAE %.3f ns, cell %.3f ns, r %.3f" \
+        $code $trip [dict get $read sae_ns] $cell [expr {$trip / $cell}]]
+}
+
 # neighbouring codes, later over earlier
 set steps {}
 for {set code 1} {$code < $trim::codes} {incr code} {
-    set earlier [lindex $delays $code-1]
-    if {$earlier <= 0} {
-        puts stderr "sense-enable at code [expr {$code - 1}] does not follow RWLR ($earlier ns)"
-        exit 1
-    }
-    lappend steps [expr {[lindex $delays $code] / $earlier}]
+    lappend steps [expr {[lindex $trips $code] / [lindex $trips $code-1]}]
 }
+puts "steps [join [lmap step $steps {format %.3f $step}] {, }]"
 
 for {set code 0} {$code < $trim::codes} {incr code} {
-    puts [format "sae%d_ns = %.3f" $code [lindex $delays $code]]
+    set read [lindex $reads $code]
+    puts [format "sae%d_ns = %.3f" $code [dict get $read sae_ns]]
+    puts [format "r%d = %.3f" $code [expr {[dict get $read trip_ns] / [dict get $read cell_ns]}]]
 }
 puts [format "step_min = %.3f" [tcl::mathfunc::min {*}$steps]]
 puts [format "step_max = %.3f" [tcl::mathfunc::max {*}$steps]]

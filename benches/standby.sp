@@ -3,9 +3,14 @@ flusram standby current, clock stopped low after a checkerboard was written
 .include cells/flusram_column.spice
 .include cells/flusram.spice
 
-* supply ramp through its source resistance
+* whole macro: logic levels and a settled current need no more than reltol 1e-3, and the default abstol
+* and vntol stop the solver where all four address latches flip together
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+
+* supply ramp through its source resistance, with the decoupling beside the macro
 vsupply vdd_src 0 pwl(0 0 200n {vdd})
 rsupply vdd_src vdd 5
+cbypass vdd 0 1n
 
 * 16 write cycles from 1 us, then the clock stops low
 vclk clk_src 0 pwl(0 0
@@ -100,7 +105,13 @@ meas tran row1 find v(xdut.xcol0.xcell1.q) at=11.5u
 meas tran vsup find v(vdd) at=11.5u
 let idd_ua = -iavg * 1e6
 * the written pattern must still stand: column 0 holds 0 in row 0 and 1 in row 1
-let written = (row0 < 0.1 * vsup) + (row1 > 0.9 * vsup)
+let written = 0
+if row0 < 0.1 * vsup
+  let written = written + 1
+end
+if row1 > 0.9 * vsup
+  let written = written + 1
+end
 echo "idd_ua = $&idd_ua"
 echo "written_rows = $&written"
 .endc

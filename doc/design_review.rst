@@ -79,18 +79,24 @@ Second review
      - A die that trims to a late code passes at 27 C and 0.5 V, but at ss_cold the sense delay of codes 6 and
        7 overruns the 500 ns cycle, and no row runs a late code there.
      - high
-     - pending
-     - pending
+     - The case holds. The replica bench at ss_cold gives 312 ns from RWLR to SAE at code 7, and the control and
+       decoder take a further 342 ns from CLK to RWL, so the read ends after the next rising edge. A project
+       row holds RWLR to SAE at code 7 to 250 ns at ss_cold. Open, together with the ss_cold cycle time.
+     - late_code_sense (replica bench at ss_cold), listed as pending; march at ss_cold
    * - S2
      - The code is trimmed on one column, but all 256 cells share it. A cell in another column that is two times
        weaker than the searched column reads with almost no margin at 27 C and fails at 0 C and 0.45 V.
      - high
-     - pending
-     - pending
+     - Not fixed. The search still judges the one column of its deck. The fix is a search and a mismatch bench
+       that judge the weakest of a 256-cell population.
+     - none yet, listed as pending
    * - S3
      - The write margin is a DC sweep with unlimited time. A cell whose access devices are two times weaker
        meets it and still does not flip within the wordline pulse that a 200 ns clock-high phase leaves at
        sf_cold.
      - high
-     - pending
-     - pending
+     - Each write_margin sample now also writes its cell in a transient with the 118 ns wordline pulse that a
+       200 ns high phase leaves at sf_cold, and a sample that does not flip gives no figure, so the row fails.
+       The march runs with a 200 ns high phase. In 16 samples at sf_cold every cell flipped within 8.4 ns, so
+       the case did not hold for this cell.
+     - write_margin at sf_cold (figure write_ns); march at every corner

@@ -164,7 +164,7 @@ puts $plot "set terminal png size 760,460 font ',10' noenhanced
 set output '[file join $out devices.png]'
 set logscale y
 set format y '%.0e'
-set yrange [1e-15:1e-4]
+set yrange \[1e-15:1e-4\]
 set xlabel 'L (um)'
 set ylabel 'drain current per um of width (A/um)'
 set key outside right

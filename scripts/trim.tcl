@@ -14,13 +14,15 @@ namespace eval trim {
     variable limit_mv 60
     variable codes 8
 
-    # one read slot, seconds from the slot start
-    variable slot 500e-9
-    variable trim_at 5e-9
+    # one read a code, each from its own operating point, since TRIM is static
     variable release_at 40e-9
     variable wordline_at 50e-9
-    variable wordline_off 400e-9
-    variable precharge_at 410e-9
+    variable wordline_off 450e-9
+    variable stop_at 460e-9
+
+    # margins are read to 1 mV, which reltol 1e-3 keeps at a third of the run time; delays move by up to
+    # 4% at 1e-3, so the replica bench asks for 1e-4
+    variable reltol 1e-3
     variable edge 2e-9
 
     # capture loads of the columns that the deck leaves out
@@ -341,15 +343,14 @@ proc trim::pwl {points} {
 }
 
 # one deck for every use: only .temp and .param vdd differ between its runs
-proc trim::deck {header netlist} {
+proc trim::deck {header netlist vdd} {
+    variable reltol
     variable column
     variable codes
-    variable slot
-    variable trim_at
     variable release_at
     variable wordline_at
     variable wordline_off
-    variable precharge_at
+    variable stop_at
     variable edge
     variable other_columns
 
@@ -357,31 +358,15 @@ proc trim::deck {header netlist} {
     set rbl [dict get $map rbl]
     set sense [dict get $map sense]
 
-    # bench sources, one read slot per code
-    set pchb {0 0}
-    set rwl {0 0}
-    set trims {{0 0} {0 0} {0 0}}
-    for {set code 0} {$code < $codes} {incr code} {
-        set start [expr {$code * $slot}]
-        if {$code > 0} {
-            for {set bit 0} {$bit < 3} {incr bit} {
-                set before [expr {(($code - 1) >> $bit) & 1 ? "{vdd}" : "0"}]
-                set after [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-                lset trims $bit [list {*}[lindex $trims $bit] \
-                    [expr {$start + $trim_at}] $before [expr {$start + $trim_at + $edge}] $after]
-            }
-        }
-        lappend pchb [expr {$start + $release_at}] 0 [expr {$start + $release_at + $edge}] "{vdd}" \
-            [expr {$start + $precharge_at}] "{vdd}" [expr {$start + $precharge_at + $edge}] 0
-        lappend rwl [expr {$start + $wordline_at}] 0 [expr {$start + $wordline_at + $edge}] "{vdd}" \
-            [expr {$start + $wordline_off}] "{vdd}" [expr {$start + $wordline_off + $edge}] 0
-    }
-    set stop [expr {$codes * $slot}]
+    # bench sources of one read
+    set pchb [list 0 0 $release_at 0 [expr {$release_at + $edge}] "{vdd}"]
+    set rwl [list 0 0 $wordline_at 0 [expr {$wordline_at + $edge}] "{vdd}" \
+        $wordline_off "{vdd}" [expr {$wordline_off + $edge}] 0]
 
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
     set lines [list "* flusram column read at trim codes 0 to [expr {$codes - 1}]" \
-        $header ".include \"$netlist\"" ".include \"$column\"" ""]
+        $header ".option reltol=$reltol" ".include \"$netlist\"" ".include \"$column\"" ""]
 
     lappend lines "* supply and bench drive" \
         "vdd vdd 0 {vdd}" \
@@ -390,7 +375,7 @@ proc trim::deck {header netlist} {
         "vrwl rwl_src 0 [trim::pwl $rwl]" \
         "rrwl rwl_src rwl 1k"
     for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines "vtrim$bit trim${bit}_src 0 [trim::pwl [lindex $trims $bit]]" \
+        lappend lines "vtrim$bit trim${bit}_src 0 dc 0" \
             "rtrim$bit trim${bit}_src trim$bit 1k"
     }
 
@@ -422,10 +407,16 @@ proc trim::deck {header netlist} {
         "vforce force 0 {vdd}"
 
     lappend lines "" ".control" \
-        "save v(rwl) v(sae) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense)" \
-        "tran 0.1n [format %.4g $stop] 0 1n" \
-        "wrdata read.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl)" \
-        "alter rforcea = 1" \
+        "save v(rwl) v(sae) v(xreplica.rblr) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense)"
+    for {set code 0} {$code < $codes} {incr code} {
+        for {set bit 0} {$bit < 3} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "tran 0.1n [format %.4g $stop_at] 0 5n" \
+            "wrdata read$code.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl) v(xreplica.rblr)" \
+            "destroy all"
+    }
+    lappend lines "alter rforcea = 1" \
         "alter rforceb = 1" \
         "dc vforce 0 0.6 0.5m" \
         "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense)" \
@@ -455,10 +446,9 @@ proc trim::write_file {path text} {
     }
 }
 
-# run the column deck at the header's conditions and read every slot
+# run the column deck at the header's conditions and read every code
 proc trim::simulate {header netlist dir} {
     variable codes
-    variable slot
     variable wordline_at
     variable wordline_off
 
@@ -470,35 +460,36 @@ proc trim::simulate {header netlist dir} {
     set temp [dict get $conditions temp]
 
     file mkdir $dir
-    foreach stale {read.dat trip.dat} {
-        file delete -force [file join $dir $stale]
+    foreach stale [glob -nocomplain -directory $dir read*.dat trip.dat] {
+        file delete -force $stale
     }
     set deck [file join $dir column.sp]
-    trim::write_file $deck [trim::deck $header $netlist]
+    trim::write_file $deck [trim::deck $header $netlist $vdd]
     set log [spice::run $deck]
 
-    trim::check_temperature $log $temp 2
+    trim::check_temperature $log $temp [expr {$codes + 1}]
 
     set trip [wave::read [file join $dir trip.dat] {sense0 sense1}]
     set vm0 [trim::trip $trip sense0 $vdd]
     set vm1 [trim::trip $trip sense1 $vdd]
+    set vm [expr {($vm0 + $vm1) / 2.0}]
 
-    set record [wave::read [file join $dir read.dat] {rbl0 rbl1 sae rwl}]
     set half [expr {$vdd / 2.0}]
     set reads {}
     for {set code 0} {$code < $codes} {incr code} {
-        set start [expr {$code * $slot + $wordline_at}]
-        set stop [expr {$code * $slot + $wordline_off}]
         set result [catch {
-            if {[wave::at $record sae $start] >= $half} {
-                error "SAE is still high as the read at code $code starts"
+            set record [wave::read [file join $dir read$code.dat] {rbl0 rbl1 sae rwl rblr}]
+            if {[wave::at $record sae $wordline_at] >= $half} {
+                error "SAE is high before the read at code $code"
             }
-            set rise [wave::cross $record rwl $half rise $start]
-            set read [trim::read_at $record $vdd $vm0 $vm1 $start]
-            if {[dict get $read sae] > $stop} {
+            set rise [wave::cross $record rwl $half rise $wordline_at]
+            set read [trim::read_at $record $vdd $vm0 $vm1 $wordline_at]
+            if {[dict get $read sae] > $wordline_off} {
                 error "SAE rose only after the wordline fell at code $code"
             }
             dict set read sae_ns [expr {([dict get $read sae] - $rise) * 1e9}]
+            dict set read trip_ns [expr {([wave::cross $record rblr $vm fall $rise] - $rise) * 1e9}]
+            dict set read cell_ns [expr {([wave::cross $record rbl1 $vm1 fall $rise] - $rise) * 1e9}]
         } message]
         if {$result} {
             lappend reads [dict create error $message]

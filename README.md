@@ -1,0 +1,88 @@
+# flusram
+
+flusram is a 16-word by 16-bit SRAM hard macro for IHP SG13G2, built from sg13_lv devices and run from 0.5 V
+(0.45 to 0.55 V, 0 to 70 C) at 2 MHz. The cell is an 8T cell with a decoupled two-transistor read stack. A read
+is self-timed: a replica read bitline fires sense-enable (SAE), and a 3-bit trim code on pins sets the replica's
+load in steps of about 1.3 times, so that sense-enable follows the real bitline over process, supply and
+temperature. The code is chosen at 27 C and 0.5 V by the trim procedure in scripts/trim.tcl and confirmed by a
+checkerboard march of the whole macro.
+
+The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is not drawn yet,
+and the SystemVerilog model, the control logic's RTL and its flow are not built yet (see signoff/pending).
+
+```
+           A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
+                  |                                   |
+ CLK ----> flusram_ctrl --RA, WWLEN, RWLEN--> flusram_rowdec --WWL[15:0], RWL[15:0]--+
+             ^     |                                |                                |
+             |     +--WE, DQ[15:0], PCHB---+        +--RWLR--> flusram_replica       |
+             |                             |                        |                |
+             +------------SAE--------------|------------------------+                |
+                                           v                        | SAE            |
+                         16 x flusram_column: 16 cells, precharge,  v                |
+                         sense, SAE capture, Q driver, write driver <----------------+
+                                           |
+                                           +--> Q[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic netlists in cells/ (flusram.spice with its blocks), simulated in
+ngspice 45 with the kit's corner models, through `signoff sim signoff/flusram.toml BENCH --corner CORNER`.
+None comes from an extracted layout or from a model. The column rows of the specification ask for an extracted
+column; until it is drawn they are simulated on the schematic and say so.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | Clock. A cycle starts on the rising edge. High and low phases of at least 200 ns at 2 MHz. Stop it low for standby. |
+| CEN | in | Chip enable, active low. High leaves the array and Q untouched. |
+| WEN | in | Write enable, active low. |
+| A[3:0] | in | Word address. |
+| D[15:0] | in | Write data. |
+| TRIM[2:0] | in | Sense-timing code, static. 0 is the earliest sense-enable, 7 the latest. |
+| Q[15:0] | out | Read data. Changes once per read, at sense-enable, and holds otherwise. |
+| VDD, VSS | supply | 0.45 to 0.55 V. |
+
+A, CEN, WEN and D are held in latches that are transparent only while CLK is low and the internal cycle is idle.
+They must be stable from the setup time before the rising edge until the hold time after it. The benches change
+them at these hold times after every rising edge:
+
+| Corner | tt | ff_hot | fs_hot | sf_cold | ss_cold |
+|---|---|---|---|---|---|
+| Hold time (ns) | 20 | 10 | 10 | 100 | 200 |
+
+## Getting started
+
+On a machine with the tools below and the kit under PDK_ROOT:
+
+    make march      # the whole macro writes and reads a checkerboard at tt and prints what it read
+    make test       # tcltest suite of the measurement and trim scripts
+
+`make signoff` runs `signoff run signoff/flusram.toml`, every row at every corner, and `.ci/run` is the
+continuous-integration job (packages, tests, every configuration in signoff/, the pending list and the wall
+time). `make devices` writes the device facts of doc/devices.rst.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2_stdcell transistor netlists |
+| tclsh 8.6 with tcllib (tcltest) | benches, trim procedure, test suite |
+| GNU make | entry points |
+| signoff | the project's sign-off, on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
+| gnuplot | the plot of `make devices` only, not used in CI |
+
+## Benches
+
+BENCH_TABLE
+
+## Documents
+
+- doc/design_review.rst: the cases found in the plan, their fixes and the run that covers each
+- doc/devices.rst: sg13_lv device facts at 0.5 V, which the sizes cite
+- doc/failures/: each design failure met so far, with its cause and fix
