@@ -37,7 +37,12 @@ set steps {}
 for {set code 1} {$code < $trim::codes} {incr code} {
     lappend steps [expr {[lindex $trips $code] / [lindex $trips $code-1]}]
 }
-puts "steps [join [lmap step $steps {format %.3f $step}] {, }]"
+puts "steps of the time to trip [join [lmap step $steps {format %.3f $step}] {, }]"
+set sense {}
+for {set code 1} {$code < $trim::codes} {incr code} {
+    lappend sense [format %.3f [expr {[dict get [lindex $reads $code] sae_ns] / [dict get [lindex $reads $code-1] sae_ns]}]]
+}
+puts "steps of RWLR to SAE [join $sense {, }]"
 
 for {set code 0} {$code < $trim::codes} {incr code} {
     set read [lindex $reads $code]

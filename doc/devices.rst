@@ -44,8 +44,7 @@ Read stack current (uA)     1.86   0.196    5.96    9.5 times weaker
 .. figure:: devices.png
    :alt: on and off current per um of width against length, sg13_lv NMOS and PMOS at tt, ss_cold and ff_hot
 
-   On and off current against length. Off currents at ss_cold are below 10 pA/um and are printed to 0.1 pA/um
-   only, so their curves are coarse.
+   On and off current against length.
 
 Consequences for sizing
 -----------------------

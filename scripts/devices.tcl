@@ -94,8 +94,8 @@ echo \"vgsp = \$&vgsp\"
 .end"
         set v [values [simulate $out sweep_${corner}_$l $deck] {ionn ioffn vthn ionp ioffp vgsp}]
         dict with v {
-            puts $table [format "%s nmos %.2f %.3f %.4f %.3f" $corner $l [expr {$ionn * 1e6}] [expr {$ioffn * 1e9}] $vthn]
-            puts $table [format "%s pmos %.2f %.3f %.4f %.3f" $corner $l [expr {$ionp * 1e6}] [expr {$ioffp * 1e9}] [expr {$vdd - $vgsp}]]
+            puts $table [format "%s nmos %.2f %.3f %.4g %.3f" $corner $l [expr {$ionn * 1e6}] [expr {$ioffn * 1e9}] $vthn]
+            puts $table [format "%s pmos %.2f %.3f %.4g %.3f" $corner $l [expr {$ionp * 1e6}] [expr {$ioffp * 1e9}] [expr {$vdd - $vgsp}]]
         }
     }
 }

@@ -32,7 +32,30 @@ ngspice 45 with the kit's corner models, through `signoff sim signoff/flusram.to
 None comes from an extracted layout or from a model. The column rows of the specification ask for an extracted
 column; until it is drawn they are simulated on the schematic and say so.
 
-RESULTS_TABLE
+Figures of `signoff sim` runs on the schematic, each at the corner named, with the trim code that the
+search chose on that die at 27 C and 0.5 V. The row is the specification's unless marked as the project's own.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| march_typical, march: bits read back | at least 512 | MARCH_TT | tt | MARCH_TT_STATUS |
+| march | at least 512 | MARCH_OTHERS | ss_cold, sf_cold, ff_hot, fs_hot | MARCH_OTHERS_STATUS |
+| write_margin, mean minus 3 sigma | at least 30 mV | 77.5 to 97.3 mV (two 8-sample runs; mean 134 mV, sd 15 mV) | sf_cold | met |
+| read_margin | at least 60 mV | 223 / 201 / 219 / 246 / 209 mV | tt / ss_cold / sf_cold / ff_hot / fs_hot | met |
+| read_margin_mismatch, worst of 20 samples | at least 60 mV | 207.5 mV | sf_cold | met |
+| access_time | at most 50 ns | 30.8 ns | tt | met |
+| access_time_stretch | at most 30 ns | 30.8 ns | tt | missed (stretch) |
+| standby_leakage | at most 2 uA | 1.41 uA | ff_hot | met |
+| active_current | at most 2 uA | 1.20 uA (299 fJ a cycle) | tt | met |
+| retention (stretch) | at least 256 bits | RETENTION | RETENTION_CORNERS | RETENTION_STATUS |
+| replica_step_min (own) | at least 1.3 | 1.323 / 1.348 | tt / ss_cold | met |
+| replica_step_max (own) | at most 1.6 | 1.335 / 1.422 | tt / ss_cold | met |
+| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 348 ns | ss_cold | missed, pending |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending |
+
+Every die simulated so far trims to code 1. The detector and the SAE driver add 5 to 13 ns at tt after RBLR
+trips, about two cell swing times, so the stored-1 bitline has fallen fully to ground by sense-enable at every
+code and the margin is set by the trip point alone. The plan's nominal code of 2 or 3 is not reached.
+
 
 ## Pins
 
