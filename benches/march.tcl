@@ -91,43 +91,62 @@ dict for {k word} $expected {
     puts [format "cycle %2d read row %2d: 0x%04x, written 0x%04x" $k [lindex $operations $k 1] $read $word]
 }
 
+puts "bits_ok = $bits_ok"
+puts "deselect_bits_ok = $deselect_ok"
+puts "trim_code = $code"
+
 # sense-enable timing
 set wave [wave::read [file join $dir march.dat] [lmap probe $probes {string range $probe 2 end-1}]]
 dict set wave sae [dict get $wave xdut.sae]
 lassign [macro::sae_times $operations $wave $vdd] sae_times late_reads
-set sae_ns [expr {[llength $sae_times] ? [tcl::mathfunc::max {*}$sae_times] * 1e9 : "nan"}]
+puts "late_reads = $late_reads"
+if {[llength $sae_times]} {
+    puts "sae_ns = [format %.2f [expr {[tcl::mathfunc::max {*}$sae_times] * 1e9}]]"
+} else {
+    puts "no read raised SAE, so the march gives no sae_ns"
+}
 
 # write timing: WE to WWL, WWL to the cell's flip
 set leads {}
 set flips {}
+set unfinished 0
 set k 0
 set half [expr {$vdd / 2}]
 foreach op $operations {
     lassign $op kind addr
     if {$kind eq "write" && $addr in {0 15}} {
         set rise [macro::edge_time $k]
-        set we [wave::cross $wave xdut.we $half rise $rise]
-        set wwl [wave::cross $wave xdut.wwl$addr $half rise $rise]
-        lappend leads [expr {($wwl - $we) * 1e9}]
-        if {$k >= 16} {
-            foreach {column row} $cells {
-                if {$row == $addr} {
-                    set node xdut.xcol$column.xcell$row.q
-                    set before [wave::at $wave $node $wwl]
-                    set edge [expr {$before > $half ? "fall" : "rise"}]
-                    set flip [wave::cross $wave $node $half $edge $wwl]
-                    lappend flips [expr {($flip - $wwl) * 1e9}]
+        set next [macro::edge_time [expr {$k + 1}]]
+        if {[catch {
+            set we [wave::cross $wave xdut.we $half rise $rise]
+            set wwl [wave::cross $wave xdut.wwl$addr $half rise $rise]
+            if {$wwl > $next} {
+                error "WWL rose after the next rising edge"
+            }
+            lappend leads [expr {($wwl - $we) * 1e9}]
+            if {$k >= 16} {
+                foreach {column row} $cells {
+                    if {$row == $addr} {
+                        set node xdut.xcol$column.xcell$row.q
+                        set before [wave::at $wave $node $wwl]
+                        set edge [expr {$before > $half ? "fall" : "rise"}]
+                        set flip [wave::cross $wave $node $half $edge $wwl]
+                        lappend flips [expr {($flip - $wwl) * 1e9}]
+                    }
                 }
             }
+        } message]} {
+            puts "write of row $addr in cycle $k: $message"
+            incr unfinished
         }
     }
     incr k
 }
 
-puts "bits_ok = $bits_ok"
-puts "deselect_bits_ok = $deselect_ok"
-puts "late_reads = $late_reads"
-puts "sae_ns = [format %.2f $sae_ns]"
-puts "we_lead_ns = [format %.2f [tcl::mathfunc::min {*}$leads]]"
-puts "write_ns = [format %.2f [tcl::mathfunc::max {*}$flips]]"
-puts "trim_code = $code"
+puts "unfinished_writes = $unfinished"
+if {[llength $leads]} {
+    puts "we_lead_ns = [format %.2f [tcl::mathfunc::min {*}$leads]]"
+}
+if {[llength $flips]} {
+    puts "write_ns = [format %.2f [tcl::mathfunc::max {*}$flips]]"
+}

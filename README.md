@@ -39,9 +39,9 @@ search chose on that die at 27 C and 0.5 V. The row is the specification's unles
 |---|---|---|---|---|
 | march_typical, march: bits read back | at least 512 | MARCH_TT | tt | MARCH_TT_STATUS |
 | march | at least 512 | MARCH_OTHERS | ss_cold, sf_cold, ff_hot, fs_hot | MARCH_OTHERS_STATUS |
-| write_margin, mean minus 3 sigma | at least 30 mV | 77.5 to 97.3 mV (two 8-sample runs; mean 134 mV, sd 15 mV) | sf_cold | met |
+| write_margin, mean minus 3 sigma | at least 30 mV | 82.7 mV (100 samples: mean 133.5 mV, sd 16.9 mV, least 99.5 mV; timed write flipped within 8.5 ns) | sf_cold | met |
 | read_margin | at least 60 mV | 223 / 201 / 219 / 246 / 209 mV | tt / ss_cold / sf_cold / ff_hot / fs_hot | met |
-| read_margin_mismatch, worst of 20 samples | at least 60 mV | 207.5 mV | sf_cold | met |
+| read_margin_mismatch, worst of 20 samples | at least 60 mV | 207.4 mV | sf_cold | met |
 | access_time | at most 50 ns | 30.8 ns | tt | met |
 | access_time_stretch | at most 30 ns | 30.8 ns | tt | missed (stretch) |
 | standby_leakage | at most 2 uA | 1.41 uA | ff_hot | met |
@@ -102,7 +102,23 @@ time). `make devices` writes the device facts of doc/devices.rst.
 
 ## Benches
 
-BENCH_TABLE
+`signoff run signoff/flusram.toml` makes the runs below. CPU times are wall times of single runs on this
+machine while seven other runs shared its eight cores, so they are upper figures. BENCH_SOURCE
+
+| Bench | Kind | Rows | Runs | CPU time a run |
+|---|---|---|---|---|
+| march | command: trim search, then 68 cycles of the whole macro | march_typical, march | 5 | MARCH_CPU |
+| retention | command: trim search, 16 writes, 8 us held at 0.35 V, 16 reads | retention (stretch) | 10 | RET_CPU |
+| read_margin | command: trim search, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | RM_CPU |
+| write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | WM_CPU |
+| access | command: trim search, then four cycles of the macro | access_time | 1 | ACC_CPU |
+| active | command: trim search, then 18 cycles of the macro | active_current | 1 | ACT_CPU |
+| standby | deck: 16 writes, then the clock stopped | standby_leakage | 1 | SB_CPU |
+| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | REP_CPU |
+| periphery | deck: control and decoder alone | none (design bench) | 0 | |
+
+CI_COST
+
 
 ## Documents
 
