@@ -21,7 +21,8 @@ namespace eval trim {
     variable stop_at 460e-9
 
     # margins are read to 1 mV, which reltol 1e-3 keeps at a third of the run time; delays move by up to
-    # 4% at 1e-3, so the replica bench asks for 1e-4
+    # 4% at 1e-3, so the replica bench asks for 1e-4; at the default abstol and vntol one mismatch sample
+    # at sf_cold stopped with a timestep too small on RBL
     variable reltol 1e-3
     variable edge 2e-9
 
@@ -366,7 +367,7 @@ proc trim::deck {header netlist vdd} {
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
     set lines [list "* flusram column read at trim codes 0 to [expr {$codes - 1}]" \
-        $header ".option reltol=$reltol" ".include \"$netlist\"" ".include \"$column\"" ""]
+        $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5 chgtol=1e-15" ".include \"$netlist\"" ".include \"$column\"" ""]
 
     lappend lines "* supply and bench drive" \
         "vdd vdd 0 {vdd}" \

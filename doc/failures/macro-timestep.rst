@@ -22,3 +22,11 @@ Fix
 The macro decks run with reltol 1e-3, abstol 100 pA, vntol 10 uV and chgtol 1e-15, and a 1 nF bypass capacitor
 stands beside the macro behind the 5 ohm supply resistance. With these the march at tt ran to its end. They
 slow a march to 35 to 50 minutes of CPU, which dominates the CI time.
+
+Status
+------
+
+Open. In the CI run on a clean clone the march at sf_cold still stopped, at 19.1 us during a write, with the
+same settings, and one mismatch sample of the column deck at sf_cold stopped on RBL at reltol 1e-3 and the
+default abstol and vntol. The column deck now uses the macro's abstol, vntol and chgtol, with which that
+sample's deck ran to its end; the sf_cold march has no fix yet.
