@@ -97,6 +97,6 @@ Second review
      - high
      - Each write_margin sample now also writes its cell in a transient with the 118 ns wordline pulse that a
        200 ns high phase leaves at sf_cold, and a sample that does not flip gives no figure, so the row fails.
-       The march runs with a 200 ns high phase. In 16 samples at sf_cold every cell flipped within 8.4 ns, so
+       The march runs with a 200 ns high phase. In 100 samples at sf_cold every cell flipped within 8.5 ns, so
        the case did not hold for this cell.
      - write_margin at sf_cold (figure write_ns); march at every corner
