@@ -1,1 +1,0 @@
-cd /work/main && bash -e -o pipefail -c 'bash benches/probe2.sh'
