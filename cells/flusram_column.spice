@@ -20,7 +20,7 @@ xcell15 WWL15 RWL15 WBL WBLB RBL VDD VSS flusram_cell
 
 * read bitline precharge
 * no keeper: RBL floats high only for the read, and the worst leakage of 15 stored ones takes it down a few mV in that time
-xpre RBL PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ l=0.3u: 2.3x the current of l=0.13u at ss_cold, restores RBL within 60 ns
+xpre RBL PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ l=0.3u: 2.3x the current of l=0.13u at ss_cold (device facts)
 
 * sense stage
 * the NMOS near its current peak (l=0.25u) against a narrow short PMOS puts VM near 0.22 V at tt

@@ -55,7 +55,7 @@ xt7 t7 TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_and3_1
 * trimmed load
 * steps sized from the trip times of the replica bench at tt so that each code is 1.33x the one before;
 * a plain geometric load would leave the low steps short, because the RWLR rise and RBLR's own junctions
-* add a fixed part; the base cap puts code 0 near r = 0.8
+* add a fixed part; the base cap puts code 0 near r = 0.9
 * the switch to VSS sits at the cap's foot, where its gate sees the full supply at any RBLR level; an
 * unused cap has its foot tied to RBLR instead, since a floating foot is driven below VSS by the fall of
 * RBLR and turns its switch on backwards
@@ -92,8 +92,8 @@ xdet_n det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u
 * sense-enable driver into 16 columns and the control
 * custom stages near the current peak in length: they slow about 7x to ss_cold, kit cells 24x
 xsae1_n detb det VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ fall of detb starts SAE
-xsae1_p detb det VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xsae2_p SAE detb VDD VDD sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 fF of SAE in about 1 ns at tt
+xsae1_p detb det VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ restores detb after the read, off the critical edge
+xsae2_p SAE detb VDD VDD sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ the rising edge of SAE into 16 columns and the control
 xsae2_n SAE detb VSS VSS sg13_lv_nmos w=1.2u l=0.25u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ release only
 
 * estimated wire
