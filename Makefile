@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/flusram.toml
 
-.PHONY: all test march signoff devices clean
+.PHONY: all test march signoff devices population crossings clean
 
 all: test
 
@@ -22,6 +22,19 @@ signoff:
 devices:
 	tclsh scripts/devices.tcl build/devices
 	cp build/devices/devices.png doc/devices.png
+
+# trim search on 50 mismatch samples at tt and at ss (not in CI); runs/trim-population.rst records a run
+POPULATION_OUT ?= build/population
+population:
+	$(SIGNOFF) sim -j 1 $(CONFIG) population --corner tt --out $(POPULATION_OUT)/tt & typical=$$!; \
+	$(SIGNOFF) sim -j 1 $(CONFIG) population --corner ss_cold --out $(POPULATION_OUT)/ss_cold; slow=$$?; \
+	wait $$typical && test $$slow -eq 0
+	cat $(POPULATION_OUT)/tt/spec/population/tt/command.log $(POPULATION_OUT)/ss_cold/spec/population/ss_cold/command.log
+
+# each block's shortest bench at the crossings of the ranges (not in CI); runs/crossings.rst records a run
+crossings:
+	$(SIGNOFF) sim -j 2 benches/crossings.toml write_margin read_margin replica periphery --out build/crossings
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

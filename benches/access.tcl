@@ -27,7 +27,7 @@ for {set bit 0} {$bit < 16} {incr bit} {
         "echo \"t$bit = \$&t$bit\""
 }
 set stop [expr {[macro::edge_time 4] + 20e-9}]
-set control [list ".control" "save v(clk) [join [macro::outputs]]" "tran 1n [format %.4e $stop]" {*}$measures ".endc"]
+set control [list ".control" "save v(clk) [join [macro::outputs]]" "tran [format %.4g $macro::step] [format %.4e $stop]" {*}$measures ".endc"]
 set deck [file join $dir access.sp]
 set channel [open $deck w]
 puts $channel [macro::deck $header $netlist $operations $code $corner $vdd $control]

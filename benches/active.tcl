@@ -24,7 +24,7 @@ for {set row 0} {$row < 9} {incr row} {
 set from [macro::edge_time 2]
 set to [macro::edge_time 18]
 set stop [expr {$to + 20e-9}]
-set control [list ".control" "save i(vsupply)" "tran 5n [format %.4e $stop]" \
+set control [list ".control" "save i(vsupply)" "tran [format %.4g $macro::step] [format %.4e $stop]" \
     "meas tran iavg avg i(vsupply) from=[format %.4e $from] to=[format %.4e $to]" \
     "let idd = -iavg" "echo \"idd = \$&idd\"" ".endc"]
 set deck [file join $dir active.sp]

@@ -47,7 +47,7 @@ foreach column {0 1} {
 }
 set stop [expr {[macro::edge_time [llength $operations]] + 20e-9}]
 set control [list ".control" "save [join $probes] [join [macro::outputs]]" \
-    "tran 5n [format %.4e $stop]" \
+    "tran [format %.4g $macro::step] [format %.4e $stop]" \
     "wrdata march.dat [join $probes]" \
     {*}[macro::sample_measures $operations] ".endc"]
 set text [macro::deck $header $netlist $operations $code $corner $vdd $control]

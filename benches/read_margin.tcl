@@ -16,19 +16,15 @@ if {[catch {trim::search $header $netlist [file join $dir search]} search]} {
     exit 1
 }
 set code [dict get $search code]
-puts "trim search: code $code, margins by code [join [lmap margin [dict get $search margins] {format %.1f $margin}] {, }] mV"
+puts "trim search: code $code, margins by code [trim::format_margins [dict get $search margins]] mV"
 
-# read at the corner with the chosen code
-# at the trim point itself the search deck is the measurement deck, so its run serves both
-set trim_header [spice::header_at $header $trim::trim_temp $trim::trim_vdd]
-if {[catch {
-    if {$trim_header eq $header} {
-        trim::figures [dict get $search run] $code
-    } else {
-        trim::measure $header $netlist [file join $dir measure] $code
-    }
-} read]} {
+# the die's own column at the corner with the chosen code; the search read the weak stack instead
+if {[catch {trim::measure $header $netlist [file join $dir measure] $code} read]} {
     puts stderr "read at code $code failed on die $die: $read"
+    exit 1
+}
+if {![dict get $read captured]} {
+    puts stderr "read at code $code on die $die captured the wrong word (bitline margin [format %.1f [dict get $read margin]] mV)"
     exit 1
 }
 lassign [dict get $read vm] vm0 vm1

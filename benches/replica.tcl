@@ -18,7 +18,6 @@ if {[catch {
 }
 
 # replica time to trip over the cell's time to swing RBL by the same amount
-set trips {}
 for {set code 0} {$code < $trim::codes} {incr code} {
     set read [lindex $reads $code]
     set trip [dict get $read trip_ns]
@@ -27,22 +26,31 @@ for {set code 0} {$code < $trim::codes} {incr code} {
         puts stderr "the replica or the cell at code $code trips before RWLR rises"
         exit 1
     }
-    lappend trips $trip
-    puts [format "code %d: RWLR to RBLR trip %.3f ns, to SAE %.3f ns, cell %.3f ns, r %.3f" \
-        $code $trip [dict get $read sae_ns] $cell [expr {$trip / $cell}]]
+    puts [format "code %d: RWLR to RBLR trip %.3f ns, to SAE %.3f ns, cell %.3f ns, r %.3f, word %s" \
+        $code $trip [dict get $read sae_ns] $cell [expr {$trip / $cell}] \
+        [expr {[dict get $read captured] ? "captured" : "wrong"}]]
 }
 
-# neighbouring codes, later over earlier
+# neighbouring codes, later over earlier, on the whole time from RWLR to SAE
 set steps {}
+set trips {}
 for {set code 1} {$code < $trim::codes} {incr code} {
-    lappend steps [expr {[lindex $trips $code] / [lindex $trips $code-1]}]
+    set read [lindex $reads $code]
+    set before [lindex $reads $code-1]
+    lappend steps [expr {[dict get $read sae_ns] / [dict get $before sae_ns]}]
+    lappend trips [format %.3f [expr {[dict get $read trip_ns] / [dict get $before trip_ns]}]]
 }
-puts "steps of the time to trip [join [lmap step $steps {format %.3f $step}] {, }]"
-set sense {}
-for {set code 1} {$code < $trim::codes} {incr code} {
-    lappend sense [format %.3f [expr {[dict get [lindex $reads $code] sae_ns] / [dict get [lindex $reads $code-1] sae_ns]}]]
+puts "steps of RWLR to SAE [join [lmap step $steps {format %.3f $step}] {, }]"
+puts "steps of the time to trip alone [join $trips {, }]"
+
+# codes whose RWL to SAE fits the read cycle's budget at this corner
+set fitting -1
+for {set code 0} {$code < $trim::codes} {incr code} {
+    if {[dict get [lindex $reads $code] sae_ns] <= $trim::cycle_sae_ns} {
+        set fitting $code
+    }
 }
-puts "steps of RWLR to SAE [join $sense {, }]"
+puts "RWL to SAE within the $trim::cycle_sae_ns ns that a 500 ns read cycle leaves: codes 0 to $fitting"
 
 for {set code 0} {$code < $trim::codes} {incr code} {
     set read [lindex $reads $code]
@@ -51,3 +59,9 @@ for {set code 0} {$code < $trim::codes} {incr code} {
 }
 puts [format "step_min = %.3f" [tcl::mathfunc::min {*}$steps]]
 puts [format "step_max = %.3f" [tcl::mathfunc::max {*}$steps]]
+
+# the search rejects a die beyond the last code inside the cycle at ss_cold, which must agree with these times
+if {$env(SIGNOFF_CORNER) eq "ss_cold" && $fitting != $trim::last_code} {
+    puts stderr "the last code inside the read cycle at ss_cold is $fitting, and the search stops at $trim::last_code"
+    exit 1
+}

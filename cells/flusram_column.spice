@@ -1,4 +1,4 @@
-.subckt flusram_column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PCHB WE D SAE Q VDD VSS
+.subckt flusram_column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PCHB WE D SAE RSTN Q VDD VSS
 
 * cells
 xcell0 WWL0 RWL0 WBL WBLB RBL VDD VSS flusram_cell
@@ -48,20 +48,26 @@ xs_p1 s_p M VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 xs_p2 S SAEB s_p VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the slave's loop gate is a nand with RSTN, so reset holds SB high and the keeper clears S and Q
 xsi_p SB S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ slave loop
-xsi_n SB S VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsi_n SB S si_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsr_p SB RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ reset pull-up, off the data path
+xsr_n si_n RSTN VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_p1 sk_p SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_p2 S SAE sk_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_n2 S SAEB sk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_n1 sk_n SB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * output driver
-xout Q SB VDD VSS sg13g2_inv_2
+* l=0.3u like the rest of the read path: a kit inverter slows 24x to ss_cold, this one about 6x
+xout_p Q SB VDD VDD sg13_lv_pmos w=1.5u l=0.3u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 5 fF pin load and the output wire
+xout_n Q SB VSS VSS sg13_lv_nmos w=0.75u l=0.3u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 
 * write driver
 * WE low parks both lines at VDD: nothing floats, the cross-coupled pair carries no current, and the
 * addressed cell never sees the previous word
-xdata DB D VDD VSS sg13g2_inv_1
+xdata_p DB D VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ one pull-down gate, ahead of WE
+xdata_n DB D VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpd_bl WBL DB nbl VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ l=0.35u: peak NMOS current, wins at sf_cold
 xen_bl nbl WE VSS VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpd_blb WBLB D nblb VSS sg13_lv_nmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -70,45 +76,5 @@ xcc_bl WBL WBLB VDD VDD sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u p
 xcc_blb WBLB WBL VDD VDD sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xidle_bl WBL WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ restores a line in the clock-low phase
 xidle_blb WBLB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* estimated wire
-cw_wbl WBL VSS 8f
-cw_wblb WBLB VSS 8f
-cw_rbl RBL VSS 8f
-cw_wwl0 WWL0 VSS 0.6f
-cw_wwl1 WWL1 VSS 0.6f
-cw_wwl2 WWL2 VSS 0.6f
-cw_wwl3 WWL3 VSS 0.6f
-cw_wwl4 WWL4 VSS 0.6f
-cw_wwl5 WWL5 VSS 0.6f
-cw_wwl6 WWL6 VSS 0.6f
-cw_wwl7 WWL7 VSS 0.6f
-cw_wwl8 WWL8 VSS 0.6f
-cw_wwl9 WWL9 VSS 0.6f
-cw_wwl10 WWL10 VSS 0.6f
-cw_wwl11 WWL11 VSS 0.6f
-cw_wwl12 WWL12 VSS 0.6f
-cw_wwl13 WWL13 VSS 0.6f
-cw_wwl14 WWL14 VSS 0.6f
-cw_wwl15 WWL15 VSS 0.6f
-cw_rwl0 RWL0 VSS 0.6f
-cw_rwl1 RWL1 VSS 0.6f
-cw_rwl2 RWL2 VSS 0.6f
-cw_rwl3 RWL3 VSS 0.6f
-cw_rwl4 RWL4 VSS 0.6f
-cw_rwl5 RWL5 VSS 0.6f
-cw_rwl6 RWL6 VSS 0.6f
-cw_rwl7 RWL7 VSS 0.6f
-cw_rwl8 RWL8 VSS 0.6f
-cw_rwl9 RWL9 VSS 0.6f
-cw_rwl10 RWL10 VSS 0.6f
-cw_rwl11 RWL11 VSS 0.6f
-cw_rwl12 RWL12 VSS 0.6f
-cw_rwl13 RWL13 VSS 0.6f
-cw_rwl14 RWL14 VSS 0.6f
-cw_rwl15 RWL15 VSS 0.6f
-cw_pchb PCHB VSS 0.6f
-cw_we WE VSS 0.6f
-cw_sae SAE VSS 0.6f
 
 .ends flusram_column

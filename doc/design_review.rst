@@ -100,3 +100,60 @@ Second review
        The march runs with a 200 ns high phase. In 100 samples at sf_cold every cell flipped within 8.5 ns, so
        the case did not hold for this cell.
      - write_margin at sf_cold (figure write_ns); march at every corner
+
+Review of the revised plan
+--------------------------
+
+The revised plan moved every timing path outside the row decoder and wordline drivers to custom gates near
+l = 0.3 um, made both operations self-timed and restated the trim, the CI budget and the logic. It was reviewed
+in the same way by a reviewer who had no part in the revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The ss_cold write had no room for the fall of WWL. WE was still high at the next rising edge, so the
+       latches still held the write and the following read returned the wrong row. Kit latches and predecode
+       took 521 ns from the latches opening to a new select.
+     - high
+     - Custom input latches and predecode, address latches that open once WWLEN and RWLEN are low at their far
+       ends, and the kit row path budgeted at 120 ns each way. Not built yet. The macro still runs the kit-cell
+       control and row decoder, so the case holds at ss_cold.
+     - march at ss_cold (pending, runs/march-ss_cold.rst); the periphery bench prints its figures but has no
+       row yet
+   * - R8
+     - One code of guard was far less than 1.3 times in sense time, because the steps were judged on RBLR's
+       time to trip alone and the detector and SAE driver add a part that no code changes.
+     - high
+     - The steps are judged on the whole time from RWLR rising to SAE rising, and a stand-in for the weakest
+       of 256 cells is read at the chosen code at ss_cold and sf_cold.
+     - replica_step_min and replica_step_max (replica bench at tt and ss_cold, on RWLR to SAE);
+       read_margin_weak (weak_read bench at ss_cold and sf_cold)
+   * - R9
+     - With no reset the logic_reset row could not pass, since every register and every far-end return starts
+       unknown in Icarus.
+     - high
+     - An active-low asynchronous RSTN pin. It clears the columns' capture, so Q is 0 after reset, and every
+       macro bench holds it low through the supply ramp and one clock period after. The control's own reset
+       (cycle state cleared, enables low, precharge on) comes with the custom control and is not built yet.
+     - march, access, active, standby and retention drive RSTN; logic_reset is pending
+   * - R10
+     - The CI budget did not close: 45 read-margin runs and five marches already exceeded 200 CPU-minutes, and
+       retention on a column deck could show only 16 of 256 bits.
+     - medium
+     - The trim search stops at the first passing code and simulates only it and its guard, the macro decks
+       take a 20 ns largest step, and retention and standby start the whole macro from its written state by
+       initial conditions.
+     - .ci/run prints the wall time; the README's bench table gives each bench's runs and CPU time
+   * - R11
+     - A model compared with a netlist without the control agreed within 15% while understating the macro's
+       access by 21 to 27%.
+     - medium
+     - The model bench includes the control and compares CLK to Q at half supply into 5 fF.
+     - model_agreement, pending until the model is built

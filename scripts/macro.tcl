@@ -8,10 +8,15 @@ namespace eval macro {
     variable high 200e-9
     variable edge 2e-9
     variable power_up 1e-6
+    # reset held through the supply ramp and one clock period after it
+    variable reset_release 700e-9
     variable source_ohms 2000
     variable supply_ohms 5
     variable bypass 1e-9
     variable load 5e-15
+
+    # largest step, which the idle half of a cycle can stand
+    variable step 20e-9
 
     # input hold time after the rising edge, by corner (datasheet)
     variable hold {tt 20e-9 ff_hot 10e-9 fs_hot 10e-9 ss_cold 200e-9 sf_cold 100e-9}
@@ -20,6 +25,28 @@ namespace eval macro {
 
     # clock stopped low before cycle N for a time: {N seconds ...}
     variable pause {}
+}
+
+# the column comes from the netlist once it is extracted (flat, x1/n named x1_n), else from its schematic
+proc macro::netlist {path} {
+    variable column_flat
+    if {![file isfile $path]} {
+        error "macro: no netlist at $path"
+    }
+    set text [spice::read_text $path]
+    set column_flat [regexp -nocase -line {^\s*\.subckt\s+flusram_column\s} $text]
+    return $column_flat
+}
+
+proc macro::cell_node {column row node} {
+    variable column_flat
+    if {![info exists column_flat]} {
+        error "macro: netlist not read yet"
+    }
+    if {$column_flat} {
+        return xdut.xcol$column.xcell${row}_$node
+    }
+    return xdut.xcol$column.xcell$row.$node
 }
 
 # checkerboard word of a row: bit c holds (row + c) mod 2, inverted on request
@@ -120,6 +147,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     variable bypass
     variable load
     variable edge
+    variable reset_release
     validate $operations
     if {![dict exists $hold $corner]} {
         error "macro: no hold time for corner $corner"
@@ -158,6 +186,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         lappend clock [list [edge_time $k] 1] [list [expr {[edge_time $k] + $high}] 0]
     }
     dict set schedule CLK $clock
+    dict set schedule RSTN [list {0 0} [list $reset_release 1]]
     for {set bit 0} {$bit < 3} {incr bit} {
         dict set schedule TRIM$bit [list [list 0 [expr {($code >> $bit) & 1}]]]
     }
@@ -167,19 +196,22 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
         "* at the default abstol and vntol the solver stops where all four address latches flip together" \
         ".option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu" \
-        ".include $netlist" \
-        ".include cells/flusram_column.spice" ".include cells/flusram.spice" ""]
+        ".include $netlist"]
+    if {![netlist $netlist]} {
+        lappend text ".include cells/flusram_column.spice"
+    }
+    lappend text ".include cells/flusram.spice" ""
 
     # supply with a real ramp through the source impedance
     if {![llength $supply]} {
         set supply [list 0 0 200e-9 $vdd]
     }
     # the bypass capacitor stands for the decoupling beside the macro; a bare 5 ohm node stops the solver
-    lappend text "vsupply vdd_src 0 pwl([join [lmap value $supply {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" \
+    lappend text "vsupply vdd_src 0 pwl([join [lmap value [ramp_points $supply] {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" \
         "cbypass vdd 0 $bypass" ""
 
     # pins
-    set pins [list CLK CEN WEN]
+    set pins [list CLK RSTN CEN WEN]
     for {set bit 0} {$bit < 4} {incr bit} { lappend pins A$bit }
     for {set bit 0} {$bit < 16} {incr bit} { lappend pins D$bit }
     lappend pins TRIM0 TRIM1 TRIM2
@@ -195,6 +227,25 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     lappend text {*}$extra
     lappend text ".end"
     return [join $text \n]
+}
+
+# a supply ramp is written as points 2 ns apart, since each point is a breakpoint that keeps the step short
+# there; with the 20 ns step of the idle phases the solver loses the supply node halfway up the ramp
+proc macro::ramp_points {supply} {
+    set points [lrange $supply 0 1]
+    foreach {time level} [lrange $supply 2 end] {
+        lassign [lrange $points end-1 end] last_time last_level
+        if {$level != $last_level} {
+            set count [expr {max(1, int(ceil(($time - $last_time) / 2e-9)))}]
+            for {set k 1} {$k < $count} {incr k} {
+                set share [expr {double($k) / $count}]
+                lappend points [expr {$last_time + $share * ($time - $last_time)}] \
+                    [expr {$last_level + $share * ($level - $last_level)}]
+            }
+        }
+        lappend points $time $level
+    }
+    return $points
 }
 
 # data output sampled just before the next rising edge of each read

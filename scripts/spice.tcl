@@ -30,7 +30,32 @@ proc spice::is_number {text} {
 proc spice::errors {text} {
     variable error_patterns
     set found {}
+    set stepping {}
     foreach line [split $text \n] {
+        # a singular matrix while gmin stepping is one step that failed; it counts only if the stepping
+        # never completed
+        if {[regexp -nocase {starting dynamic gmin stepping} $line]} {
+            set stepping {}
+            set in_stepping 1
+            continue
+        }
+        if {[info exists in_stepping] && $in_stepping} {
+            if {[regexp -nocase {gmin stepping completed} $line]} {
+                set in_stepping 0
+                set stepping {}
+                continue
+            }
+            if {[regexp -nocase {singular matrix} $line]} {
+                lappend stepping [string trim $line]
+                continue
+            }
+            if {[regexp -nocase {gmin stepping failed} $line]} {
+                set in_stepping 0
+                lappend found {*}$stepping [string trim $line]
+                set stepping {}
+                continue
+            }
+        }
         foreach pattern $error_patterns {
             if {[regexp -nocase -- $pattern $line]} {
                 lappend found [string trim $line]
@@ -38,6 +63,7 @@ proc spice::errors {text} {
             }
         }
     }
+    lappend found {*}$stepping
     return $found
 }
 

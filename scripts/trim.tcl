@@ -7,6 +7,7 @@ namespace eval trim {
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable column [file join $root cells flusram_column.spice]
+    variable bit_cell [file join $root cells flusram_cell.spice]
 
     # trim point and pass mark
     variable trim_temp 27
@@ -14,7 +15,23 @@ namespace eval trim {
     variable limit_mv 60
     variable codes 8
 
-    # one read a code, each from its own operating point, since TRIM is static
+    # a 500 ns read cycle at ss_cold leaves 160 ns from RWL to SAE by the plan's budget (500 less 40, 120,
+    # 30 and 150 ns); a die that needs a later code than the last within it is rejected, and the replica
+    # bench checks last_code against its own times at ss_cold
+    variable cycle_sae_ns 160
+    variable last_code 5
+
+    # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
+    # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the
+    # nominal stack at l = 0.18 um, which stands for a cell whose threshold lies high
+    #   ss_cold: mean 193 nA, lowest 66.9 nA, stand-in 65.1 nA
+    #   sf_cold: mean 417 nA, lowest 181 nA, stand-in 175 nA
+    #   tt:      mean 1849 nA, lowest 1206 nA, stand-in 1188 nA
+    variable weak_stack {0.3 0.18}
+
+    # one read a code, each from its own operating point, since TRIM is static; the capture flops are
+    # cleared first, so that the word they hold at the end shows what the read captured
+    variable reset_off 20e-9
     variable release_at 40e-9
     variable wordline_at 50e-9
     variable wordline_off 450e-9
@@ -22,12 +39,20 @@ namespace eval trim {
 
     # margins are read to 1 mV, which reltol 1e-3 keeps at a third of the run time; delays move by up to
     # 4% at 1e-3, so the replica bench asks for 1e-4; at the default abstol and vntol one mismatch sample
-    # at sf_cold stopped with a timestep too small on RBL
+    # at sf_cold stopped with a timestep too small on RBL, and a chgtol of 1e-15 stopped another the same
+    # way, so chgtol stays at its default
     variable reltol 1e-3
     variable edge 2e-9
 
+    # a 5 ns step limit let the solver step across the rise of SAE on one ss sample and stop there with a
+    # timestep too small
+    variable max_step 2e-9
+
     # capture loads of the columns that the deck leaves out
     variable other_columns 14
+
+    # the simulator, a command that takes a deck and returns its log
+    variable runner spice::run
 }
 
 # margins
@@ -61,36 +86,51 @@ proc trim::worst {margins} {
     return [expr {double($smallest)}]
 }
 
-proc trim::choose {margins limit_mv} {
+# margins of codes 0, 1, ... in order, "wrong" where the read captured the wrong word; the code once the
+# list decides it, empty while it does not; last is the highest code that a die may use
+proc trim::choose {margins limit_mv {last {}}} {
     variable codes
-    if {[llength $margins] != $codes} {
-        error "trim::choose: [llength $margins] margins given, one for each of the $codes codes expected"
+    if {$last eq ""} {
+        set last [expr {$codes - 1}]
     }
-    if {![spice::is_number $limit_mv]} {
-        error "trim::choose: limit $limit_mv is not a number"
+    if {[llength $margins] > $codes} {
+        error "trim::choose: [llength $margins] margins given, at most one for each of the $codes codes"
+    }
+    foreach {label number} [list limit $limit_mv "last code" $last] {
+        if {![spice::is_number $number]} {
+            error "trim::choose: $label $number is not a number"
+        }
     }
     foreach margin $margins {
-        if {![spice::is_number $margin]} {
+        if {$margin ne "wrong" && ![spice::is_number $margin]} {
             error "trim::choose: margin $margin is not a number"
         }
     }
 
     set first -1
-    for {set code 0} {$code < $codes} {incr code} {
-        if {[lindex $margins $code] >= $limit_mv} {
+    for {set code 0} {$code < [llength $margins]} {incr code} {
+        set margin [lindex $margins $code]
+        if {$margin ne "wrong" && $margin >= $limit_mv} {
             set first $code
             break
         }
     }
 
-    if {$first < 0} {
-        set best [tcl::mathfunc::max {*}$margins]
-        error "rejected: no code reaches $limit_mv mV (best [format %.1f $best] mV)"
-    }
     if {$first == $codes - 1} {
         error "rejected: only code $first reaches $limit_mv mV, which leaves no code of guard"
     }
-    return [expr {$first + 1}]
+    if {$first >= $last || ($first < 0 && $last < $codes - 1 && [llength $margins] >= $last)} {
+        error "rejected: no code below $last reaches $limit_mv mV, and code $last is the last whose read fits the cycle"
+    }
+    if {$first >= 0} {
+        return [expr {$first + 1}]
+    }
+    if {[llength $margins] < $codes} {
+        return {}
+    }
+    set numbers [lsearch -all -inline -not -exact $margins wrong]
+    set best [expr {[llength $numbers] ? "[format %.1f [tcl::mathfunc::max {*}$numbers]] mV" : "none captured"}]
+    error "rejected: no code reaches $limit_mv mV (best $best)"
 }
 
 # one read from a record of rbl0, rbl1 and sae (volts, seconds)
@@ -107,6 +147,22 @@ proc trim::read_at {wave vdd vm0 vm1 after} {
     set margin1 [trim::margin 1 [wave::at $wave rbl1 $sae] $vm1]
     return [dict create sae $sae margin0 $margin0 margin1 $margin1 \
         margin [trim::worst [list $margin0 $margin1]]]
+}
+
+# the word captured: both flops clear before the read, then column b (stored 1) set and column a (stored 0)
+# still clear at the end of the record; a bitline margin alone misses a sense output that has not turned
+# by SAE, which happens at ss_cold, where the sense PMOS is below threshold
+proc trim::captured {wave vdd before} {
+    set half [expr {$vdd / 2.0}]
+    if {[wave::at $wave qa $before] >= $half || [wave::at $wave qb $before] >= $half} {
+        error "an output was not cleared before the read"
+    }
+    set end [lindex [dict get $wave time] end]
+    expr {[wave::at $wave qa $end] < $half && [wave::at $wave qb $end] >= $half}
+}
+
+proc trim::format_margins {margins} {
+    join [lmap margin $margins {expr {$margin eq "wrong" ? $margin : [format %.1f $margin]}}] {, }
 }
 
 # sense trip point from a .dc sweep of RBL: the input where the output falls through VDD/2
@@ -199,11 +255,25 @@ proc trim::pins {header netlist cell} {
 # what the column deck needs from the column: cells by row, RBL, sense output, SAE loads
 proc trim::column_map {header netlist} {
     variable column
+    variable bit_cell
     if {![file isfile $column]} {
         error "trim: no column netlist at $column"
     }
     set col [trim::subckt [spice::read_text $column] flusram_column]
-    set cell [trim::subckt [spice::read_text $netlist] flusram_cell]
+
+    # an extracted column is flat, so the bit cell comes from its schematic
+    set text [spice::read_text $netlist]
+    set flat [trim::flat $text]
+    if {$flat} {
+        set ports [dict get [trim::subckt $text flusram_column] ports]
+        if {[string tolower $ports] ne [string tolower [dict get $col ports]]} {
+            error "trim: the extracted column's ports differ from the schematic's"
+        }
+        if {![regexp -nocase -line {^\s*\.subckt\s+flusram_cell\s} $text]} {
+            set text [spice::read_text $bit_cell]
+        }
+    }
+    set cell [trim::subckt $text flusram_cell]
     set cell_nets [string tolower [join [lmap card [dict get $cell cards] {lrange $card 1 4}]]]
     foreach node {q qb} {
         if {$node ni $cell_nets} {
@@ -304,12 +374,25 @@ proc trim::column_map {header netlist} {
     if {![llength $loads]} {
         error "trim: nothing in the column is clocked by SAE"
     }
-    return [dict create rows $rows rbl $rbl sense $sense stops $stops loads $loads]
+    return [dict create rows $rows rbl $rbl sense $sense stops $stops loads $loads flat $flat]
+}
+
+# the netlist defines the column itself once it is extracted
+proc trim::flat {text} {
+    regexp -nocase -line {^\s*\.subckt\s+flusram_column\s} $text
+}
+
+# a node inside a cell of a column instance; extraction names xcell3/q as xcell3_q
+proc trim::cell_node {map instance cell node} {
+    if {[dict get $map flat]} {
+        return $instance.${cell}_$node
+    }
+    return $instance.$cell.$node
 }
 
 # copies of the SAE loads for the columns that the deck leaves out
 proc trim::load_cards {map copies} {
-    set top {sae sae vdd vdd vss 0}
+    set top {sae sae rstn vdd vdd vdd vss 0}
     set stops [dict get $map stops]
     set cards {}
     for {set copy 1} {$copy <= $copies} {incr copy} {
@@ -343,16 +426,19 @@ proc trim::pwl {points} {
     return "pwl([join $pairs { }])"
 }
 
-# one deck for every use: only .temp and .param vdd differ between its runs
-proc trim::deck {header netlist vdd} {
+# one deck for every use, one transient for each code asked for; the sense trip point sweep runs after
+# the reads when asked for, and weak, the sizes {w l} of a read stack in um, puts that stack in place of
+# the stored 1's
+proc trim::deck {header netlist vdd codes sweep {weak {}}} {
     variable reltol
     variable column
-    variable codes
+    variable reset_off
     variable release_at
     variable wordline_at
     variable wordline_off
     variable stop_at
     variable edge
+    variable max_step
     variable other_columns
 
     set map [trim::column_map $header $netlist]
@@ -360,17 +446,24 @@ proc trim::deck {header netlist vdd} {
     set sense [dict get $map sense]
 
     # bench sources of one read
+    set rstn [list 0 0 $reset_off 0 [expr {$reset_off + $edge}] "{vdd}"]
     set pchb [list 0 0 $release_at 0 [expr {$release_at + $edge}] "{vdd}"]
     set rwl [list 0 0 $wordline_at 0 [expr {$wordline_at + $edge}] "{vdd}" \
         $wordline_off "{vdd}" [expr {$wordline_off + $edge}] 0]
 
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
-    set lines [list "* flusram column read at trim codes 0 to [expr {$codes - 1}]" \
-        $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5 chgtol=1e-15" ".include \"$netlist\"" ".include \"$column\"" ""]
+    set lines [list "* flusram column read at trim codes [join $codes {, }]" \
+        $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5" ".include \"$netlist\""]
+    if {![dict get $map flat]} {
+        lappend lines ".include \"$column\""
+    }
+    lappend lines ""
 
     lappend lines "* supply and bench drive" \
         "vdd vdd 0 {vdd}" \
+        "vrstn rstn_src 0 [trim::pwl $rstn]" \
+        "rrstn rstn_src rstn 1k" \
         "vpchb pchb_src 0 [trim::pwl $pchb]" \
         "rpchb pchb_src pchb 1k" \
         "vrwl rwl_src 0 [trim::pwl $rwl]" \
@@ -382,47 +475,74 @@ proc trim::deck {header netlist vdd} {
 
     # column a holds 0 under fifteen 1s, column b holds 1 under fifteen 0s
     lappend lines "" "* columns, with write idle" \
-        "xcola [join $wwl] [join $rwls] pchb 0 0 sae qa vdd 0 flusram_column" \
-        "xcolb [join $wwl] [join $rwls] pchb 0 0 sae qb vdd 0 flusram_column" \
+        "xcola [join $wwl] [join $rwls] pchb 0 0 sae rstn qa vdd 0 flusram_column" \
+        "xcolb [join $wwl] [join $rwls] pchb 0 0 sae rstn qb vdd 0 flusram_column" \
         "xqa qa_load qa vdd 0 sg13g2_inv_1" \
         "xqb qb_load qb vdd 0 sg13g2_inv_1"
     set states {}
     dict for {row cell} [dict get $map rows] {
         set a [expr {$row == 0 ? 0 : 1}]
-        foreach instance {xcola xcolb} value [list $a [expr {1 - $a}]] {
-            set high "v($instance.$cell.[expr {$value ? "q" : "qb"}])={vdd}"
-            set low "v($instance.$cell.[expr {$value ? "qb" : "q"}])=0"
-            lappend states $high $low
+        set b [expr {$row == 0 && ![llength $weak] ? 1 : 0}]
+        foreach instance {xcola xcolb} value [list $a $b] {
+            set high [trim::cell_node $map $instance $cell [expr {$value ? "q" : "qb"}]]
+            set low [trim::cell_node $map $instance $cell [expr {$value ? "qb" : "q"}]]
+            lappend states "v($high)={vdd}" "v($low)=0"
         }
     }
     lappend lines ".ic [join $states]"
+
+    if {[llength $weak]} {
+        lassign $weak w l
+        foreach number [list $w $l] {
+            if {![spice::is_number $number] || $number <= 0} {
+                error "trim: the weak read stack needs a width and a length in um, not $weak"
+            }
+        }
+        # the weak stack is already the worst of 256 draws, so it takes no draw of its own in a mismatch run
+        set sizes [format "w=%gu l=%gu ad=%gp as=%gp pd=%gu ps=%gu mm_ok=0" \
+            $w $l [expr {$w * 0.34}] [expr {$w * 0.34}] [expr {2 * ($w + 0.34)}] [expr {2 * ($w + 0.34)}]]
+        lappend lines "" "* weak read stack in place of the stored 1's, which holds 0 here" \
+            "xweak_q weak_s vdd 0 0 sg13_lv_nmos $sizes" \
+            "xweak_wl xcolb.$rbl rwl weak_s 0 sg13_lv_nmos $sizes"
+    }
 
     lappend lines "" "* replica and the SAE loads of the other columns" \
         "xreplica rwl trim0 trim1 trim2 pchb sae vdd 0 flusram_replica" \
         {*}[trim::load_cards $map $other_columns]
 
-    # 1e15 ohm leaves the read alone, 1 ohm forces RBL for the trip point sweep
+    # 1e15 ohm leaves the read alone, 1 ohm forces RBL for the trip point sweep; steps of 2 mV move the
+    # trip point by 0.01 mV against 0.5 mV steps at a third of the cost
     lappend lines "" "* trip point force" \
         "rforcea xcola.$rbl force 1e15" \
         "rforceb xcolb.$rbl force 1e15" \
         "vforce force 0 {vdd}"
 
     lappend lines "" ".control" \
-        "save v(rwl) v(sae) v(xreplica.rblr) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense)"
-    for {set code 0} {$code < $codes} {incr code} {
+        "save v(rwl) v(sae) v(xreplica.rblr) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense) v(qa) v(qb)"
+    foreach code $codes {
+        trim::check_code $code
         for {set bit 0} {$bit < 3} {incr bit} {
             lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
         }
-        lappend lines "tran 0.1n [format %.4g $stop_at] 0 5n" \
-            "wrdata read$code.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl) v(xreplica.rblr)" \
+        lappend lines "tran 0.1n [format %.4g $stop_at] 0 [format %.4g $max_step]" \
+            "wrdata read$code.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl) v(xreplica.rblr) v(qa) v(qb)" \
             "destroy all"
     }
-    lappend lines "alter rforcea = 1" \
-        "alter rforceb = 1" \
-        "dc vforce 0 0.6 0.5m" \
-        "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense)" \
-        ".endc" ".end"
+    if {$sweep} {
+        lappend lines "alter rforcea = 1" \
+            "alter rforceb = 1" \
+            "dc vforce 0 [format %.4g $vdd] 2m" \
+            "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense)"
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+proc trim::check_code {code} {
+    variable codes
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "trim: code $code is outside 0 to [expr {$codes - 1}]"
+    }
 }
 
 # every analysis in the log ran at the temperature asked for
@@ -447,39 +567,58 @@ proc trim::write_file {path text} {
     }
 }
 
-# run the column deck at the header's conditions and read every code
-proc trim::simulate {header netlist dir} {
+# run the column deck at the header's conditions and read the codes asked for; the trip points vm
+# {vm0 vm1} of an earlier run at the same conditions spare the sweep
+proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}}} {
     variable codes
     variable wordline_at
     variable wordline_off
+    variable runner
 
+    if {$asked eq "all"} {
+        set asked {}
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend asked $code
+        }
+    }
+    if {![llength $asked]} {
+        error "trim: no code to read"
+    }
     if {![file isfile $netlist]} {
         error "trim: no netlist at $netlist"
     }
     set conditions [spice::conditions $header]
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
+    set sweep [expr {![llength $vm]}]
 
     file mkdir $dir
-    foreach stale [glob -nocomplain -directory $dir read*.dat trip.dat] {
-        file delete -force $stale
+    foreach code $asked {
+        file delete -force [file join $dir read$code.dat]
     }
-    set deck [file join $dir column.sp]
-    trim::write_file $deck [trim::deck $header $netlist $vdd]
-    set log [spice::run $deck]
+    if {$sweep} {
+        file delete -force [file join $dir trip.dat]
+        set deck [file join $dir column.sp]
+    } else {
+        set deck [file join $dir column_[lindex $asked 0].sp]
+    }
+    trim::write_file $deck [trim::deck $header $netlist $vdd $asked $sweep $weak]
+    set log [{*}$runner $deck]
 
-    trim::check_temperature $log $temp [expr {$codes + 1}]
+    trim::check_temperature $log $temp [expr {[llength $asked] + $sweep}]
 
-    set trip [wave::read [file join $dir trip.dat] {sense0 sense1}]
-    set vm0 [trim::trip $trip sense0 $vdd]
-    set vm1 [trim::trip $trip sense1 $vdd]
-    set vm [expr {($vm0 + $vm1) / 2.0}]
+    if {$sweep} {
+        set trip [wave::read [file join $dir trip.dat] {sense0 sense1}]
+        set vm [list [trim::trip $trip sense0 $vdd] [trim::trip $trip sense1 $vdd]]
+    }
+    lassign $vm vm0 vm1
+    set middle [expr {($vm0 + $vm1) / 2.0}]
 
     set half [expr {$vdd / 2.0}]
-    set reads {}
-    for {set code 0} {$code < $codes} {incr code} {
+    set reads [dict create]
+    foreach code $asked {
         set result [catch {
-            set record [wave::read [file join $dir read$code.dat] {rbl0 rbl1 sae rwl rblr}]
+            set record [wave::read [file join $dir read$code.dat] {rbl0 rbl1 sae rwl rblr qa qb}]
             if {[wave::at $record sae $wordline_at] >= $half} {
                 error "SAE is high before the read at code $code"
             }
@@ -489,54 +628,81 @@ proc trim::simulate {header netlist dir} {
                 error "SAE rose only after the wordline fell at code $code"
             }
             dict set read sae_ns [expr {([dict get $read sae] - $rise) * 1e9}]
-            dict set read trip_ns [expr {([wave::cross $record rblr $vm fall $rise] - $rise) * 1e9}]
+            dict set read trip_ns [expr {([wave::cross $record rblr $middle fall $rise] - $rise) * 1e9}]
             dict set read cell_ns [expr {([wave::cross $record rbl1 $vm1 fall $rise] - $rise) * 1e9}]
+            dict set read captured [trim::captured $record $vdd $wordline_at]
         } message]
         if {$result} {
-            lappend reads [dict create error $message]
+            dict set reads $code [dict create error $message]
         } else {
-            lappend reads $read
+            dict set reads $code $read
         }
     }
-    return [dict create vdd $vdd temp $temp vm [list $vm0 $vm1] reads $reads deck $deck]
+    return [dict create vdd $vdd temp $temp vm $vm reads $reads decks [list $deck]]
 }
 
 proc trim::slot {run code} {
-    variable codes
-    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
-        error "trim: code $code is outside 0 to [expr {$codes - 1}]"
+    trim::check_code $code
+    if {![dict exists $run reads $code]} {
+        error "trim: code $code was not read"
     }
-    set read [lindex [dict get $run reads] $code]
+    set read [dict get $run reads $code]
     if {[dict exists $read error]} {
         error "trim: the read at code $code failed: [dict get $read error]"
     }
     return $read
 }
 
-# search at the trim point; margins in mV, index = code
+# search at the trim point with the weak stack as the stored 1: codes from 0 up, two a run, until the first
+# that passes and its guard are read; margins in mV or "wrong", index = code
 proc trim::search {header netlist dir} {
     variable trim_temp
     variable trim_vdd
     variable limit_mv
     variable codes
+    variable last_code
+    variable weak_stack
 
-    set run [trim::simulate [spice::header_at $header $trim_temp $trim_vdd] $netlist $dir]
+    set header [spice::header_at $header $trim_temp $trim_vdd]
+    set run {}
     set margins {}
     set delays {}
-    for {set code 0} {$code < $codes} {incr code} {
-        set read [trim::slot $run $code]
-        lappend margins [expr {[dict get $read margin] * 1e3}]
-        lappend delays [dict get $read sae_ns]
-    }
-    if {[catch {trim::choose $margins $limit_mv} code]} {
-        error "$code, margins by code [join [lmap margin $margins {format %.1f $margin}] {, }] mV"
+    while 1 {
+        if {[catch {trim::choose $margins $limit_mv $last_code} code]} {
+            error "$code, margins by code [trim::format_margins $margins] mV"
+        }
+        set next [llength $margins]
+        if {$code ne "" && $code < $next} {
+            break
+        }
+
+        # the code after one that fails is read either way, as its guard or as the next to try
+        if {$code ne ""} {
+            set wanted [list $code]
+        } elseif {$next + 1 < $codes} {
+            set wanted [list $next [expr {$next + 1}]]
+        } else {
+            set wanted [list $next]
+        }
+        if {$run eq ""} {
+            set run [trim::simulate $header $netlist $dir $wanted {} $weak_stack]
+        } else {
+            set more [trim::simulate $header $netlist $dir $wanted [dict get $run vm] $weak_stack]
+            dict set run reads [dict merge [dict get $run reads] [dict get $more reads]]
+            dict lappend run decks {*}[dict get $more decks]
+        }
+        foreach code $wanted {
+            set read [trim::slot $run $code]
+            lappend margins [expr {[dict get $read captured] ? [dict get $read margin] * 1e3 : "wrong"}]
+            lappend delays [dict get $read sae_ns]
+        }
     }
     return [dict create code $code margins $margins vm [dict get $run vm] sae_ns $delays run $run]
 }
 
 # the read at one code at the header's own conditions; margins in mV
-proc trim::measure {header netlist dir code} {
-    set run [trim::simulate $header $netlist $dir]
+proc trim::measure {header netlist dir code {weak {}}} {
+    set run [trim::simulate $header $netlist $dir [list $code] {} $weak]
     return [trim::figures $run $code]
 }
 
@@ -547,5 +713,6 @@ proc trim::figures {run code} {
         margin0 [expr {[dict get $read margin0] * 1e3}] \
         margin [expr {[dict get $read margin] * 1e3}] \
         vm [dict get $run vm] \
-        sae_ns [dict get $read sae_ns]]
+        sae_ns [dict get $read sae_ns] \
+        captured [dict get $read captured]]
 }

@@ -59,6 +59,18 @@ test log-4 {an aborted transient fails although values follow} -body {
     spice::read_log [file join $cases aborted.log]
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+test log-5 {a singular matrix inside gmin stepping that completed passes} -body {
+    spice::values [spice::read_log [file join $cases gmin_completed.log]] bits_ok
+} -result {bits_ok 256.0}
+
+test log-6 {a singular matrix in gmin stepping that never completed fails} -body {
+    spice::read_log [file join $cases gmin_unfinished.log]
+} -returnCodes error -match glob -result {*singular matrix*}
+
+test log-7 {a singular matrix outside gmin stepping fails} -body {
+    spice::read_log [file join $cases singular_transient.log]
+} -returnCodes error -match glob -result {*singular matrix*}
+
 # runs
 
 test run-1 {a deck runs and its log holds the value} -constraints ngspice -body {

@@ -98,13 +98,284 @@ test choose-4 {only code 7 passing rejects the die} -body {
     trim::choose {-80 -41 -12 8 27 41 52 61} 60
 } -returnCodes error -match glob -result {rejected: only code 7*}
 
-test choose-5 {seven margins fail} -body {
-    trim::choose {10 20 30 40 50 60 70} 60
-} -returnCodes error -match glob -result {*7 margins*}
+test choose-5 {nine margins fail} -body {
+    trim::choose {10 20 30 40 50 60 70 80 90} 60
+} -returnCodes error -match glob -result {*9 margins given*}
+
+test choose-7 {codes read up to the first that passes decide} -body {
+    trim::choose {10 20 30 40 50 60} 60
+} -result 6
+
+test choose-8 {seven failing codes leave the choice open} -body {
+    trim::choose {10 20 30 40 50 55 59} 60
+} -result {}
+
+test choose-9 {no code read leaves the choice open} -body {
+    trim::choose {} 60
+} -result {}
+
+test choose-10 {a wrong capture fails whatever its margin} -body {
+    trim::choose {wrong 70 80 90} 60
+} -result 2
+
+test choose-11 {a guard on the last code inside the cycle passes} -body {
+    trim::choose {10 20 30 70} 60 4
+} -result 4
+
+test choose-12 {no pass below the last code inside the cycle rejects the die} -body {
+    trim::choose {10 20 30 40} 60 4
+} -returnCodes error -match glob -result {rejected: no code below 4 reaches 60 mV*}
+
+test choose-13 {a first pass on the last code inside the cycle rejects the die} -body {
+    trim::choose {10 20 30 40 70} 60 4
+} -returnCodes error -match glob -result {rejected: no code below 4*}
+
+test choose-14 {eight wrong captures reject the die} -body {
+    trim::choose {wrong wrong wrong wrong wrong wrong wrong wrong} 60
+} -returnCodes error -result {rejected: no code reaches 60 mV (best none captured)}
 
 test choose-6 {a non-numeric margin fails} -body {
     trim::choose {10 20 30 x 50 60 70 80} 60
 } -returnCodes error -match glob -result {*not a number*}
+
+# column deck
+
+set header [join {
+    {* tt sample 1}
+    {.lib /models/cornerMOSlv.lib mos_tt_mismatch}
+    {.option seed=1}
+    {.temp 0}
+    {.param vdd=0.45}
+} \n]
+set schematic_cells [file join $here .. cells flusram_cell.spice]
+set flat_column [file join $cases flat_column.spice]
+
+proc deck_lines {netlist pattern {weak {}}} {
+    set deck [trim::deck $::header $netlist 0.5 {0 1} 1 $weak]
+    lsearch -all -inline -glob [split $deck \n] $pattern
+}
+
+test deck-1 {the schematic column is included beside the netlist} -body {
+    llength [deck_lines $schematic_cells {.include*flusram_column.spice"}]
+} -result 1
+
+test deck-2 {schematic cells start from their stored values} -body {
+    set ic [lindex [deck_lines $schematic_cells {.ic *}] 0]
+    list [string match {*v(xcola.xcell0.qb)={vdd} v(xcola.xcell0.q)=0 *} $ic] \
+        [string match {*v(xcolb.xcell0.q)={vdd} v(xcolb.xcell0.qb)=0 *} $ic] \
+        [string match {*v(xcola.xcell15.q)={vdd} v(xcola.xcell15.qb)=0 *} $ic]
+} -result {1 1 1}
+
+test deck-3 {an extracted column replaces the schematic} -body {
+    llength [deck_lines $flat_column {.include*cells/flusram_column.spice"}]
+} -result 0
+
+test deck-4 {cells of an extracted column are named flat} -body {
+    set ic [lindex [deck_lines $flat_column {.ic *}] 0]
+    list [string match {*v(xcolb.xcell0_q)={vdd} v(xcolb.xcell0_qb)=0 *} $ic] [string match {*xcell*.q*} $ic]
+} -result {1 0}
+
+test deck-5 {an extracted column with other ports fails} -body {
+    trim::deck $header [file join $cases bad_ports_column.spice] 0.5 {0} 1
+} -returnCodes error -match glob -result {*ports differ*}
+
+test deck-6 {only the codes asked for are read, each from its own operating point} -body {
+    list [llength [deck_lines $schematic_cells {tran *}]] [deck_lines $schematic_cells {wrdata read*}]
+} -result {2 {{wrdata read0.dat v(xcola.rbl) v(xcolb.rbl) v(sae) v(rwl) v(xreplica.rblr) v(qa) v(qb)} {wrdata read1.dat v(xcola.rbl) v(xcolb.rbl) v(sae) v(rwl) v(xreplica.rblr) v(qa) v(qb)}}}
+
+test deck-7 {a weak read stack takes the stored 1's place on column b} -body {
+    set ic [lindex [deck_lines $schematic_cells {.ic *} {0.15 0.6}] 0]
+    list [deck_lines $schematic_cells {xweak_wl *} {0.15 0.6}] [string match {*v(xcolb.xcell0.qb)={vdd} v(xcolb.xcell0.q)=0 *} $ic]
+} -result {{{xweak_wl xcolb.rbl rwl weak_s 0 sg13_lv_nmos w=0.15u l=0.6u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok=0}} 1}
+
+# search against a stand-in simulator: SAE rises 60 ns + 10 ns a code into the run, the stored 1's
+# bitline is then the trip point less the margin that the table gives for the code, and column b's output
+# rises 5 ns after SAE unless the code is listed as wrong
+
+set stand_in [dict create margins {} temp_shown {} skip {} garble {} wrong {} uncleared 0]
+set stand_in_reads {}
+set stand_in_runs 0
+set stand_in_decks {}
+
+proc stand_in_write {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {if {[string equal $value nan]} {set value} else {format %.10e $value}}]]
+    }
+    close $channel
+}
+
+proc stand_in_ramp {points t} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t >= $t0 && $t <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+proc stand_in_spice {deck} {
+    global stand_in stand_in_reads stand_in_runs stand_in_decks
+    incr stand_in_runs
+    set dir [file dirname $deck]
+    set text [spice::read_text $deck]
+    lappend stand_in_decks $text
+    regexp -line {^\.temp\s+(\S+)} $text -> temp
+    if {[dict get $stand_in temp_shown] ne ""} {
+        set temp [dict get $stand_in temp_shown]
+    }
+    set vm0 0.26
+    set vm1 0.24
+    set log {}
+    set code 0
+    foreach line [split $text \n] {
+        if {[regexp {^alter vtrim(\d) dc = (\S+)} $line -> bit level]} {
+            set code [expr {$level > 0 ? $code | (1 << $bit) : $code & ~(1 << $bit)}]
+        } elseif {[string match "tran *" $line] || [string match "dc *" $line]} {
+            append log "Doing analysis at TEMP = [format %.6f $temp] and TNOM = 27.000000\n"
+        } elseif {[regexp {^wrdata read(\d)\.dat} $line -> written]} {
+            lappend stand_in_reads $written
+            if {$written in [dict get $stand_in skip]} {
+                continue
+            }
+            set sae [expr {60e-9 + 10e-9 * $code}]
+            set low [expr {$vm1 - [lindex [dict get $stand_in margins] $code] / 1e3}]
+            set rows {}
+            for {set step 0} {$step <= 460} {incr step} {
+                set t [expr {$step * 1e-9}]
+                set rbl1 [stand_in_ramp [list 0 0.5 50e-9 0.5 $sae $low 460e-9 0.0] $t]
+                set sae_v [stand_in_ramp [list 0 0 [expr {$sae - 1e-9}] 0 [expr {$sae + 1e-9}] 0.5 460e-9 0.5] $t]
+                set rwl [stand_in_ramp {0 0 50e-9 0 52e-9 0.5 460e-9 0.5} $t]
+                set rblr [stand_in_ramp {0 0.5 50e-9 0.5 460e-9 0.0} $t]
+                set qb [expr {[dict get $stand_in uncleared] ? 0.5 : 0.0}]
+                if {$written ni [dict get $stand_in wrong]} {
+                    set qb [stand_in_ramp [list 0 $qb [expr {$sae + 4e-9}] $qb [expr {$sae + 6e-9}] 0.5 460e-9 0.5] $t]
+                }
+                set row [list $t 0.49 $t $rbl1 $t $sae_v $t $rwl $t $rblr $t 0.0 $t $qb]
+                if {$written in [dict get $stand_in garble] && $step == 100} {
+                    lset row 3 nan
+                }
+                lappend rows $row
+            }
+            stand_in_write [file join $dir read$written.dat] $rows
+        } elseif {[string match "wrdata trip.dat*" $line]} {
+            set rows {}
+            for {set step 0} {$step <= 60} {incr step} {
+                set x [expr {$step * 0.01}]
+                set row {}
+                foreach vm [list $vm0 $vm1] {
+                    lappend row $x [stand_in_ramp [list 0 0.5 [expr {$vm - 0.01}] 0.5 [expr {$vm + 0.01}] 0 0.6 0] $x]
+                }
+                lappend rows $row
+            }
+            stand_in_write [file join $dir trip.dat] $rows
+        }
+    }
+    return $log
+}
+
+proc stand_in_search {margins args} {
+    global stand_in stand_in_reads stand_in_runs stand_in_decks
+    set stand_in [dict create margins $margins temp_shown {} skip {} garble {} wrong {} uncleared 0]
+    dict for {key value} $args {
+        dict set stand_in $key $value
+    }
+    set stand_in_reads {}
+    set stand_in_runs 0
+    set stand_in_decks {}
+    set saved $trim::runner
+    set trim::runner stand_in_spice
+    try {
+        trim::search $::header $::schematic_cells [makeDirectory search]
+    } finally {
+        set trim::runner $saved
+        removeDirectory search
+    }
+}
+
+test search-1 {the search stops at the first passing code and its guard} -body {
+    set search [stand_in_search {-40 12 48 71 92 110 126 139}]
+    list [dict get $search code] $stand_in_reads $stand_in_runs [lmap margin [dict get $search margins] {format %.1f $margin}]
+} -result {4 {0 1 2 3 4} 3 {-40.0 12.0 48.0 71.0 92.0}}
+
+test search-2 {a die that passes at code 0 reads codes 0 and 1 in one run} -body {
+    set search [stand_in_search {223 224 225 226 226 226 226 226}]
+    list [dict get $search code] $stand_in_reads $stand_in_runs
+} -result {1 {0 1} 1}
+
+test search-3 {the guard alone is read when the second code of a run passes} -body {
+    set search [stand_in_search {12 61 80 95 110 126 139 150}]
+    list [dict get $search code] $stand_in_reads $stand_in_runs
+} -result {2 {0 1 2} 2}
+
+test search-4 {no pass below the last code inside the cycle rejects the die after six codes} -body {
+    list [catch {stand_in_search {-80 -41 -12 8 27 41 52 59}} message] $message $stand_in_reads
+} -result {1 {rejected: no code below 5 reaches 60 mV, and code 5 is the last whose read fits the cycle, margins by code -80.0, -41.0, -12.0, 8.0, 27.0, 41.0 mV} {0 1 2 3 4 5}}
+
+test search-5 {a first pass at the last code inside the cycle leaves its guard outside} -body {
+    list [catch {stand_in_search {-80 -41 -12 8 27 61 90 99}} message] $message $stand_in_reads
+} -match glob -result {1 {rejected: no code below 5 reaches*} {0 1 2 3 4 5}}
+
+test search-16 {a first pass just below the last code inside the cycle takes it as its guard} -body {
+    set search [stand_in_search {-80 -41 -12 8 61 80 90 99}]
+    list [dict get $search code] $stand_in_reads
+} -result {5 {0 1 2 3 4 5}}
+
+test search-11 {with every code inside the cycle, no passing code rejects the die after all eight} -setup {
+    set trim::last_code 7
+} -body {
+    list [catch {stand_in_search {-80 -41 -12 8 27 41 52 59}} message] $message $stand_in_reads
+} -cleanup {
+    set trim::last_code 5
+} -match glob -result {1 {rejected: no code reaches 60 mV (best 59.0 mV), margins by code -80.0, -41.0, *, 59.0 mV} {0 1 2 3 4 5 6 7}}
+
+test search-12 {with every code inside the cycle, only code 7 passing rejects the die} -setup {
+    set trim::last_code 7
+} -body {
+    stand_in_search {-80 -41 -12 8 27 41 52 61}
+} -cleanup {
+    set trim::last_code 5
+} -returnCodes error -match glob -result {rejected: only code 7 reaches 60 mV*}
+
+test search-13 {a read that captures the wrong word fails its code whatever its margin} -body {
+    set search [stand_in_search {223 224 225 226 226 226 226 226} wrong 0]
+    list [dict get $search code] [trim::format_margins [dict get $search margins]] $stand_in_reads
+} -result {2 {wrong, 224.0, 225.0} {0 1 2}}
+
+test search-14 {an output left high before the read fails} -body {
+    stand_in_search {223 224 225 226 226 226 226 226} uncleared 1
+} -returnCodes error -match glob -result {*read at code 0 failed*not cleared*}
+
+test search-6 {trip points and margins from the stand-in's records} -body {
+    set search [stand_in_search {223 96.5 225 226 226 226 226 226}]
+    set read [trim::slot [dict get $search run] 1]
+    list [format %.4f [lindex [dict get $search vm] 0]] [format %.4f [lindex [dict get $search vm] 1]] \
+        [format %.1f [expr {[dict get $read margin1] * 1e3}]] [format %.1f [expr {[dict get $read margin0] * 1e3}]] \
+        [format %.2f [dict get $read sae_ns]]
+} -result {0.2600 0.2400 96.5 230.0 19.00}
+
+test search-7 {a missing record fails} -body {
+    stand_in_search {223 224 225 226 226 226 226 226} skip 1
+} -returnCodes error -match glob -result {*read at code 1 failed*no file*read1.dat*}
+
+test search-8 {a garbled record fails} -body {
+    stand_in_search {223 224 225 226 226 226 226 226} garble 0
+} -returnCodes error -match glob -result {*read at code 0 failed*non-number (nan)*}
+
+test search-9 {a run at another temperature than the trim point fails} -body {
+    stand_in_search {223 224 225 226 226 226 226 226} temp_shown 0
+} -returnCodes error -match glob -result {*ran at 0.000000 C, not at 27.0 C*}
+
+test search-10 {the search runs at 27 C and 0.5 V on a header at another corner} -body {
+    stand_in_search {223 224 225 226 226 226 226 226}
+    set deck [lindex $stand_in_decks 0]
+    list [regexp -line {^\.temp 27$} $deck] [regexp -line {^\.param vdd=0.5$} $deck]
+} -result {1 1}
+
+test search-15 {the search reads the weak stack as its stored 1} -body {
+    stand_in_search {223 224 225 226 226 226 226 226}
+    llength [lsearch -all -glob [split [lindex $stand_in_decks 0] \n] "xweak_wl xcolb.rbl rwl weak_s 0 sg13_lv_nmos w=0.3u l=0.18u *"]
+} -result 1
 
 # analysis temperature shown in a log
 

@@ -8,25 +8,35 @@ The first whole-macro marches at tt stopped with "timestep too small, trouble wi
 cycle, so no read after that point was measured. The stop came during the supply ramp, or at the moment the
 input latches opened and all four address bits inside flipped from 1111 to 0000, after a cycle on row 15.
 
+The march at sf_cold still stops in the same way. In the CI run on a clean clone it stopped at 19.1 us with a
+5 ns step. With a 20 ns step and no chgtol it stopped at 224 ns, just after the supply ramp. With a 20 ns step
+and chgtol 1e-15 it ran past the ramp and stopped at 9.37 us, during the march's writes. A deck of the same
+march cut at 11 us ran to its end with a 10 ns step, but the whole march with a 10 ns step and the resized
+replica stopped at 7.63 us. Each of these runs used the kit-cell control and row decoder.
+
 Cause
 -----
 
 The supply node joins every device of the macro. At the default abstol (1 pA) and vntol (1 uV) Newton could
 not close the current sum at that node while some hundred kit-cell nodes switched at once, and the step was
 cut below its minimum. A smaller supply resistance, rshunt, gmin, itl4 and trapezoidal integration each left
-the stop in place. A bare 5 ohm supply node also stopped the solver during the ramp.
+the stop in place. A bare 5 ohm supply node also stopped the solver during the ramp. The cause of the sf_cold
+stop is not known yet. A first set of runs on a deck that ends at 2 us showed that chgtol 1e-15 or a 5 ns step
+carries the deck past the ramp, and that gmin 1e-10 and trapezoidal integration do not.
 
 Fix
 ---
 
 The macro decks run with reltol 1e-3, abstol 100 pA, vntol 10 uV and chgtol 1e-15, and a 1 nF bypass capacitor
-stands beside the macro behind the 5 ohm supply resistance. With these the march at tt ran to its end. They
-slow a march to 35 to 50 minutes of CPU, which dominates the CI time.
+stands beside the macro behind the 5 ohm supply resistance. With these the march at tt runs to its end.
+
+The largest step is 20 ns, because the step of `tran` is also its largest internal step and nothing moves in
+the idle half of a cycle. The supply ramp is written as points 2 ns apart, since each point is a breakpoint that
+keeps the step short where the whole array powers up. On the four-cycle access deck at tt this cut the run from
+170 s to 98 s with CLK to Q within 0.2%, and the march at tt from about 55 minutes to 14 minutes of CPU (that
+run without chgtol, which added 13% on the access deck).
 
 Status
 ------
 
-Open. In the CI run on a clean clone the march at sf_cold still stopped, at 19.1 us during a write, with the
-same settings, and one mismatch sample of the column deck at sf_cold stopped on RBL at reltol 1e-3 and the
-default abstol and vntol. The column deck now uses the macro's abstol, vntol and chgtol, with which that
-sample's deck ran to its end; the sf_cold march has no fix yet.
+Open at sf_cold. The march there gives no figure and stays on the pending list.
