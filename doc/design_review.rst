@@ -79,17 +79,19 @@ Second review
      - A die that trims to a late code passes at 27 C and 0.5 V, but at ss_cold the sense delay of codes 6 and
        7 overruns the 500 ns cycle, and no row runs a late code there.
      - high
-     - The case holds. The replica bench at ss_cold gives 312 ns from RWLR to SAE at code 7, and the control and
-       decoder take a further 342 ns from CLK to RWL, so the read ends after the next rising edge. A project
-       row holds RWLR to SAE at code 7 to 250 ns at ss_cold. Open, together with the ss_cold cycle time.
+     - The case holds. The replica bench at ss_cold gives 280 ns from RWLR to SAE at code 7, and the kit-cell
+       control and decoder take a further 342 ns from CLK to RWL, so the read ends after the next rising edge.
+       A project row holds RWLR to SAE at code 7 to 250 ns at ss_cold. Open, together with the ss_cold cycle
+       time.
      - late_code_sense (replica bench at ss_cold), listed as pending; march at ss_cold
    * - S2
      - The code is trimmed on one column, but all 256 cells share it. A cell in another column that is two times
        weaker than the searched column reads with almost no margin at 27 C and fails at 0 C and 0.45 V.
      - high
-     - Not fixed. The search still judges the one column of its deck. The fix is a search and a mismatch bench
-       that judge the weakest of a 256-cell population.
-     - none yet, listed as pending
+     - The search deck's selected cell is a stand-in for the weakest of 256 cells, and the weak_read bench
+       trims a nominal column and reads that stand-in at the chosen code at ss_cold and sf_cold.
+     - read_margin_weak (weak_read bench at ss_cold and sf_cold); the trim population in
+       runs/trim-population.rst
    * - S3
      - The write margin is a DC sweep with unlimited time. A cell whose access devices are two times weaker
        meets it and still does not flip within the wordline pulse that a 200 ns clock-high phase leaves at
