@@ -52,8 +52,8 @@ xt6 t6 TRIM1 TRIM2 VDD VSS sg13g2_and2_1
 xt7 t7 TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_and3_1
 
 * trimmed load
-* each code lengthens the whole time from RWLR to SAE 1.305 times at tt (replica bench), which gives 1.33 to
-* 1.40 at ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge
+* each code lengthens the whole time from RWLR to SAE about 1.31 times at tt (replica bench), which gives
+* 1.33 to 1.42 at ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge
 * the switch to VSS sits at the cap's foot, where its gate sees the full supply at any RBLR level; an
 * unused cap has its foot tied to RBLR instead, since a floating foot is driven below VSS by the fall of
 * RBLR and turns its switch on backwards

@@ -15,8 +15,9 @@ namespace eval macro {
     variable bypass 1e-9
     variable load 5e-15
 
-    # largest step, which the idle half of a cycle can stand
-    variable step 20e-9
+    # largest step: a 20 ns step carried the tt march of the previous replica, but with the present
+    # blocks it lost the supply node at 9.1 us, which a 5 ns step passed
+    variable step 5e-9
 
     # input hold time after the rising edge, by corner (datasheet)
     variable hold {tt 20e-9 ff_hot 10e-9 fs_hot 10e-9 ss_cold 200e-9 sf_cold 100e-9}
@@ -230,7 +231,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
 }
 
 # a supply ramp is written as points 2 ns apart, since each point is a breakpoint that keeps the step short
-# there; with the 20 ns step of the idle phases the solver loses the supply node halfway up the ramp
+# there; with a 20 ns step the solver lost the supply node halfway up the ramp
 proc macro::ramp_points {supply} {
     set points [lrange $supply 0 1]
     foreach {time level} [lrange $supply 2 end] {

@@ -51,7 +51,7 @@ proc spice::errors {text} {
             }
             if {[regexp -nocase {gmin stepping failed} $line]} {
                 set in_stepping 0
-                lappend found {*}$stepping [string trim $line]
+                lappend found {*}$stepping
                 set stepping {}
                 continue
             }

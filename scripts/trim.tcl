@@ -30,7 +30,9 @@ namespace eval trim {
     variable weak_stack {0.3 0.18}
 
     # one read a code, each from its own operating point, since TRIM is static; the capture flops are
-    # cleared first, so that the word they hold at the end shows what the read captured
+    # cleared first, so that the word they hold at the end shows what the read captured. RSTN is high at
+    # the operating point, which failed to converge on a tt sample with the flops held in reset.
+    variable reset_on 2e-9
     variable reset_off 20e-9
     variable release_at 40e-9
     variable wordline_at 50e-9
@@ -432,6 +434,7 @@ proc trim::pwl {points} {
 proc trim::deck {header netlist vdd codes sweep {weak {}}} {
     variable reltol
     variable column
+    variable reset_on
     variable reset_off
     variable release_at
     variable wordline_at
@@ -446,7 +449,8 @@ proc trim::deck {header netlist vdd codes sweep {weak {}}} {
     set sense [dict get $map sense]
 
     # bench sources of one read
-    set rstn [list 0 0 $reset_off 0 [expr {$reset_off + $edge}] "{vdd}"]
+    set rstn [list 0 "{vdd}" $reset_on "{vdd}" [expr {$reset_on + $edge}] 0 $reset_off 0 \
+        [expr {$reset_off + $edge}] "{vdd}"]
     set pchb [list 0 0 $release_at 0 [expr {$release_at + $edge}] "{vdd}"]
     set rwl [list 0 0 $wordline_at 0 [expr {$wordline_at + $edge}] "{vdd}" \
         $wordline_off "{vdd}" [expr {$wordline_off + $edge}] 0]

@@ -30,13 +30,17 @@ Fix
 The macro decks run with reltol 1e-3, abstol 100 pA, vntol 10 uV and chgtol 1e-15, and a 1 nF bypass capacitor
 stands beside the macro behind the 5 ohm supply resistance. With these the march at tt runs to its end.
 
-The largest step is 20 ns, because the step of `tran` is also its largest internal step and nothing moves in
-the idle half of a cycle. The supply ramp is written as points 2 ns apart, since each point is a breakpoint that
-keeps the step short where the whole array powers up. On the four-cycle access deck at tt this cut the run from
-170 s to 98 s with CLK to Q within 0.2%, and the march at tt from about 55 minutes to 14 minutes of CPU (that
-run without chgtol, which added 13% on the access deck).
+The largest step was raised to 20 ns, and the supply ramp is written as points 2 ns apart, since each point
+is a breakpoint that keeps the step short where the whole array powers up. On the four-cycle access deck at tt
+this cut the run from 170 s to 98 s with CLK to Q within 0.2%, and with the previous replica and column the
+march at tt ran to its end in 14 minutes of CPU instead of about 55 (that run without chgtol). With the present
+replica and column the tt march of a CI run on a clean clone stopped at 9.08 us with the 20 ns step, and a deck
+of that march cut at 10 us stopped at the same time with itl4 100, at 2.5 us without chgtol, and ran to its end
+with a 5 ns step. The macro decks are back at a 5 ns largest step, which costs the CI time its gain.
 
 Status
 ------
 
-Open at sf_cold. The march there gives no figure and stays on the pending list.
+Open. The march at sf_cold gives no figure and stays on the pending list, and the 5 ns step keeps the macro
+decks slow. Backward Euler integration (maxord 1) was still running past 9 us on the cut tt deck when it was
+stopped, so it is untried as a fix.

@@ -28,18 +28,18 @@ threshold lets detb fall early on the slow rise of the detector, and a narrow re
 still a copy of the sense inverter, so that SAE waits for the column's sense output at ss_cold.
 
 The replica bench on the schematic (`signoff sim signoff/flusram.toml replica --corner tt`, and the same at
-ss_cold) gives:
+ss_cold, with the column's estimated wire loads removed) gives:
 
 ========  ==============  ===============  ====================
 Corner    Code 0 (ns)     Code 7 (ns)      Steps of RWLR to SAE
 ========  ==============  ===============  ====================
-tt        3.94            25.6             1.305 to 1.310
-ss_cold   33.7            280              1.326 to 1.402
+tt        3.79            25.5             1.306 to 1.324
+ss_cold   32.6            279              1.328 to 1.420
 ========  ==============  ===============  ====================
 
-Code 7 still takes 280 ns at ss_cold, more than the 250 ns of late_code_sense. At ss_cold the steps are larger
+Code 7 still takes 279 ns at ss_cold, more than the 250 ns of late_code_sense. At ss_cold the steps are larger
 than at tt, because the MIM capacitors are 10% larger there and the detector lags more on a slow edge, so seven
-steps of at least 1.3 at tt multiply to 8.3 at ss_cold against 6.5 at tt. The plan's cycle budget leaves 160 ns
-from RWL to SAE in a 500 ns read cycle at ss_cold, which codes 0 to 5 meet (code 5 takes 158 ns) and codes 6
+steps of at least 1.3 at tt multiply to 8.6 at ss_cold against 6.7 at tt. The plan's cycle budget leaves 160 ns
+from RWL to SAE in a 500 ns read cycle at ss_cold, which codes 0 to 5 meet (code 5 takes 157 ns) and codes 6
 and 7 do not. The trim search therefore rejects a die that needs code 6 or 7, and those two codes serve slower
 clocks only.

@@ -8,7 +8,8 @@ temperature. The code is chosen at 27 C and 0.5 V by the trim procedure in scrip
 checkerboard march of the whole macro.
 
 The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is not drawn yet,
-and the SystemVerilog model, the control logic's RTL and its flow are not built yet (see signoff/pending).
+the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
+SystemVerilog model, the control logic's RTL and its flow are not built yet (see signoff/pending).
 
 ```
            A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
@@ -28,41 +29,45 @@ and the SystemVerilog model, the control logic's RTL and its flow are not built 
 ## Results
 
 Every figure below comes from the schematic netlists in cells/ (flusram.spice with its blocks), simulated in
-ngspice 45 with the kit's corner models by the bench that the row names, in one whole
-`signoff run signoff/flusram.toml` of the continuous-integration job on a clean clone. None comes from an extracted layout or
-from a model. The column rows of the specification ask for an extracted column; until it is drawn they are
-simulated on the schematic. Each die uses the trim code that the search chose on it at 27 C and 0.5 V. A row
-marked as the project's own is not in the specification.
+ngspice 45 with the kit's corner models. None comes from an extracted layout or from a model. The column rows of
+the specification ask for an extracted column; until it is drawn they are simulated on the schematic. Each die
+uses the trim code that the search chose on it at 27 C and 0.5 V. A row marked as the project's own is not in the
+specification.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| march_typical, march: bits read back | at least 512 | 512 (and 32 of 32 in the deselect case); latest CLK to SAE 25.1 ns, WE leads WWL by 14.2 ns, cell flips 2.4 ns after WWL | tt | met |
-| march | at least 512 | 512 / 512 | ff_hot / fs_hot | met |
-| march | at least 512 | 256, every read late | ss_cold | missed, pending |
-| march | at least 512 | no figure: the transient stopped at 19.1 us (timestep too small) | sf_cold | pending |
-| write_margin, mean minus 3 sigma | at least 30 mV | 82.7 mV (100 samples: mean 133.5 mV, sd 16.9 mV, least 99.5 mV; timed write flipped within 8.5 ns) | sf_cold | met |
-| read_margin | at least 60 mV | 228.8 / 201.3 / 219.3 / 246.1 / 209.2 mV | tt / ss_cold / sf_cold / ff_hot / fs_hot | met |
-| read_margin_mismatch, worst of 20 samples | at least 60 mV | 220.3 / 207.4 mV | tt / sf_cold | met |
-| access_time | at most 50 ns | 30.4 ns | tt | met |
-| access_time_stretch | at most 30 ns | 30.4 ns | tt | missed (stretch) |
-| standby_leakage | at most 2 uA | 1.41 uA | ff_hot | met |
-| active_current | at most 2 uA | 1.20 uA (300 fJ a cycle) | tt | met |
-| retention (stretch) | at least 256 bits | 256 at every point | each process corner at 0 and 70 C, held at 0.35 V | met |
-| replica_step_min (own) | at least 1.3 | 1.323 / 1.348 | tt / ss_cold | met |
-| replica_step_max (own) | at most 1.6 | 1.335 / 1.422 | tt / ss_cold | met |
-| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 348 ns | ss_cold | missed, pending |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending |
+The figures come from two sources, named in the last column: the CI run of commit 187cd80 on a clean clone,
+which was stopped after the march, write_margin and read_margin benches (so access, active, standby, retention,
+replica and weak_read did not run in it), and single bench runs (`signoff sim signoff/flusram.toml BENCH --corner
+C`) of the same netlists. A whole CI run of the present commit has not been made.
 
-Every die simulated so far trims to code 1. The detector and the SAE driver add 5 to 13 ns at tt after RBLR
-trips, about two cell swing times, so the stored-1 bitline has fallen fully to ground by sense-enable at every
-code and the margin is set by the trip point alone. The plan's nominal code of 2 or 3 is not reached.
+| Row | Limit | Figure | Corner | Status | Run |
+|---|---|---|---|---|---|
+| march_typical, march | at least 512 | no figure: the transient stopped at 9.08 us with a 20 ns step; the present 5 ns step carried a deck of it past 10 us | tt | not known | CI 187cd80, cut deck |
+| march | at least 512 | 256, every read late (late_reads 34), 4 of 4 timed writes unfinished | ss_cold | missed, pending | CI 187cd80 |
+| march | at least 512 | no figure: the transient stopped at 11.8 us | sf_cold | pending | CI 187cd80 |
+| write_margin, mean minus 3 sigma | at least 30 mV | 100 samples, least 99.5 mV | sf_cold | met | CI 187cd80 |
+| read_margin | at least 60 mV | 223.9 / 201.3 / 246.9 / 233.9 / 205.8 mV | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI 187cd80 |
+| read_margin_mismatch | at least 60 mV | least 211.5 mV (tt), 221.4 mV (sf_cold) over the 32 samples that gave a figure; 8 were stopped by a log check since corrected | tt / sf_cold | not known | CI 187cd80 |
+| read_margin_weak (own) | at least 60 mV | 199.8 / 218.8 mV | ss_cold / sf_cold | met | single runs |
+| access_time | at most 50 ns | 32.5 ns (code 4) | tt | met | single run, 20 ns step |
+| access_time_stretch | at most 30 ns | 32.5 ns | tt | missed (stretch) | single run, 20 ns step |
+| standby_leakage | at most 2 uA | 1.05 uA | ff_hot | met | single run, 20 ns step |
+| retention (stretch) | at least 256 bits | 256 at 0 and 70 C | ss_cold, held at 0.35 V | met | single run, 20 ns step |
+| replica_step_min (own) | at least 1.3 | 1.303 / 1.326 | tt / ss_cold | met | single runs |
+| replica_step_max (own) | at most 1.6 | 1.309 / 1.403 | tt / ss_cold | met | single runs |
+| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 280.4 ns | ss_cold | missed, pending | single run |
+| active_current | at most 2 uA | not run on the present blocks | tt | not known | |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending | |
 
+The replica's steps are judged on the whole time from RWLR rising to SAE rising (3.9 ns at code 0 and 25.7 ns at
+code 7 at tt). Every search reads a stand-in for the weakest of 256 cells as its stored 1, so a nominal die now
+trims to code 3 to 5 (runs/trim-population.rst).
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | in | Clock. A cycle starts on the rising edge. High and low phases of at least 200 ns at 2 MHz. Stop it low for standby. |
+| RSTN | in | Reset, active low. Clears Q to 0 through the columns' capture. Hold it low through power-up and for one clock period after the supply is within range. |
 | CEN | in | Chip enable, active low. High leaves the array and Q untouched. |
 | WEN | in | Write enable, active low. |
 | A[3:0] | in | Word address. |
@@ -103,31 +108,29 @@ time). `make devices` writes the device facts of doc/devices.rst.
 
 ## Benches
 
-`signoff run signoff/flusram.toml` makes the runs below. CPU times are the mean wall times of the runs of one
-CI job on eight cores, each run on one thread while up to seven others ran beside it, so they are upper figures.
+`signoff run signoff/flusram.toml` makes the runs below. CPU times are single runs of `signoff sim` on this
+machine, each on one thread with other work beside it, so they are upper figures. The macro decks now run with a
+5 ns largest step, and the times measured at 20 ns understate them.
 
 | Bench | Kind | Rows | Runs | CPU time a run |
 |---|---|---|---|---|
-| march | command: trim search, then 68 cycles of the whole macro | march_typical, march | 5 | 42 min (20 min at ss_cold, 55 min at tt) |
-| retention | command: trim search, 16 writes, 8 us held at 0.35 V, 16 reads | retention (stretch) | 10 | 22 min |
-| read_margin | command: trim search, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 2.6 min |
+| march | command: trim search, then 68 cycles of the whole macro | march_typical, march | 5 | about 55 min at tt with a 5 ns step in the previous CI run |
+| retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 2.1 min (20 ns step) |
+| read_margin | command: trim search from code 0 up to its guard, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | about 0.7 min (a search took 28 to 87 s in the trim population) |
+| weak_read | command: trim search, then the weak stand-in read at the corner | read_margin_weak | 2 | about 1 min |
 | write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | 1 s |
-| access | command: trim search, then four cycles of the macro | access_time | 1 | 7.4 min |
-| active | command: trim search, then 18 cycles of the macro | active_current | 1 | 14.4 min |
-| standby | deck: 16 writes, then the clock stopped | standby_leakage | 1 | 11.9 min |
-| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | 1.5 min |
+| access | command: trim search, then four cycles of the macro | access_time | 1 | 2.8 min (20 ns step) |
+| active | command: trim search, then 18 cycles of the macro | active_current | 1 | not measured on the present blocks |
+| standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 2.2 min (20 ns step) |
+| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | about 1.5 min |
 | periphery | deck: control and decoder alone | none (design bench) | 0 | |
 
-The whole CI job took 80 minutes (4829 s) on eight cores, against an aim of 30 minutes, and that run ended
-SIGNOFF FAIL: the march at sf_cold and one read_margin sample at sf_cold stopped in the solver, and the march
-bench crashed at ss_cold on a cycle without SAE. The bench and the column deck were changed after that run (see
-signoff/pending). The five marches (about 210
-CPU-minutes) and the ten retention runs (224 CPU-minutes) cost the most, and a march at tt alone sets the
-shortest possible wall time at about 55 minutes. The macro decks run at 35 to 50 minutes of CPU because of the
-solver settings that carry them past the 1111 to 0000 address flip (see doc/failures/macro-timestep.rst). What
-would bring the job down: a step limit of 20 ns in the idle half of each cycle, solver settings that need no
-chgtol of 1e-15, the extracted column with fewer nodes once drawn, and a retention bench that reaches the held
-state by initial conditions instead of sixteen simulated writes.
+The last whole CI run that ended took 80 minutes (4829 s) on eight cores, against an aim of 30 minutes. The marches
+cost the most. A 20 ns step brought the tt march to 14 minutes of CPU on the previous replica and column, but it
+loses the supply node on the present blocks (doc/failures/macro-timestep.rst), so the decks are back at 5 ns and
+the CI time is expected near that of the last run. Retention and standby now start from the written state by
+initial conditions, and the trim search stops at the first passing code, which removed most of the rest.
+`make population` and `make crossings` run outside CI.
 
 
 ## Documents
