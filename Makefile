@@ -36,5 +36,11 @@ crossings:
 	$(SIGNOFF) sim -j 2 benches/crossings.toml write_margin read_margin replica periphery --out build/crossings
 	cat build/crossings/spec/table.md
 
+# the drawn column, from the kit's device generators
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/flusram_column.py
+
 clean:
 	rm -rf build

@@ -30,31 +30,21 @@ proc spice::is_number {text} {
 proc spice::errors {text} {
     variable error_patterns
     set found {}
-    set stepping {}
+    set held {}
     foreach line [split $text \n] {
-        # a singular matrix while gmin stepping is one step that failed; it counts only if the stepping
-        # never completed
-        if {[regexp -nocase {starting dynamic gmin stepping} $line]} {
-            set stepping {}
-            set in_stepping 1
+        # a singular matrix on the way to an operating point that gmin stepping then found is a failed try,
+        # not a fault; it counts only when no completed stepping follows before the transient starts
+        if {[regexp -nocase {singular matrix} $line]} {
+            lappend held [string trim $line]
             continue
         }
-        if {[info exists in_stepping] && $in_stepping} {
-            if {[regexp -nocase {gmin stepping completed} $line]} {
-                set in_stepping 0
-                set stepping {}
-                continue
-            }
-            if {[regexp -nocase {singular matrix} $line]} {
-                lappend stepping [string trim $line]
-                continue
-            }
-            if {[regexp -nocase {gmin stepping failed} $line]} {
-                set in_stepping 0
-                lappend found {*}$stepping
-                set stepping {}
-                continue
-            }
+        if {[regexp -nocase {gmin stepping completed} $line]} {
+            set held {}
+            continue
+        }
+        if {[regexp -nocase {initial transient solution} $line]} {
+            lappend found {*}$held
+            set held {}
         }
         foreach pattern $error_patterns {
             if {[regexp -nocase -- $pattern $line]} {
@@ -63,7 +53,7 @@ proc spice::errors {text} {
             }
         }
     }
-    lappend found {*}$stepping
+    lappend found {*}$held
     return $found
 }
 

@@ -7,8 +7,9 @@ load in steps of about 1.3 times, so that sense-enable follows the real bitline 
 temperature. The code is chosen at 27 C and 0.5 V by the trim procedure in scripts/trim.tcl and confirmed by a
 checkerboard march of the whole macro.
 
-The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is not drawn yet,
-the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
+The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is drawn by
+layout/flusram_column.py from the kit's device generators (doc/column_layout.png) and is judged on its own
+extraction in signoff/flusram_column.toml, but the macro benches still simulate its schematic, the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
 SystemVerilog model, the control logic's RTL and its flow are not built yet (see signoff/pending).
 
 ```
@@ -57,6 +58,14 @@ C`) of the same netlists. A whole CI run of the present commit has not been made
 | late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 280.4 ns | ss_cold | missed, pending | single run |
 | active_current | at most 2 uA | not run on the present blocks | tt | not known | |
 | model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending | |
+| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.5 / 200.4 / 244.9 / 224.4 / 206.6 mV, extracted column | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | single runs |
+| column DRC and LVS | zero errors, match | no violation; 167 devices and 40 ports match; 394.1 um2, 105.8 fF of wiring | | met | signoff run --only drc,lvs,pex |
+
+The column figures come from the extracted layout (capacitance only). The column's estimated wire loads were
+removed from its schematic when it was drawn, so until signoff/flusram.toml takes the extracted column the macro
+benches run the column without wire loads; the extraction gives RBL 9.9 fF, WBL 12.9 fF and WBLB 13.9 fF against
+the 8 fF that was estimated. On the extracted column the search chooses about two codes later than on the
+schematic.
 
 The replica's steps are judged on the whole time from RWLR rising to SAE rising (3.9 ns at code 0 and 25.7 ns at
 code 7 at tt). Every search reads a stand-in for the weakest of 256 cells as its stored 1, so a nominal die now
@@ -90,6 +99,7 @@ On a machine with the tools below and the kit under PDK_ROOT:
 
     make march      # the whole macro writes and reads a checkerboard at tt and prints what it read
     make test       # tcltest suite of the measurement and trim scripts
+    make layout     # build/gds/flusram_column.gds, the drawn column
 
 `make signoff` runs `signoff run signoff/flusram.toml`, every row at every corner, and `.ci/run` is the
 continuous-integration job (packages, tests, every configuration in signoff/, the pending list and the wall
@@ -103,6 +113,7 @@ time). `make devices` writes the device facts of doc/devices.rst.
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2_stdcell transistor netlists |
 | tclsh 8.6 with tcllib (tcltest) | benches, trim procedure, test suite |
 | GNU make | entry points |
+| KLayout with the kit's PCells, Magic and netgen | the column layout, its DRC, LVS and extraction (through signoff) |
 | signoff | the project's sign-off, on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | gnuplot | the plot of `make devices` only, not used in CI |
 
