@@ -35,31 +35,31 @@ the specification ask for an extracted column; until it is drawn they are simula
 uses the trim code that the search chose on it at 27 C and 0.5 V. A row marked as the project's own is not in the
 specification.
 
-The figures come from two sources, named in the last column: the CI run of commit 187cd80 on a clean clone,
-which was stopped after the march, write_margin and read_margin benches (so access, active, standby, retention,
-replica and weak_read did not run in it), and single bench runs (`signoff sim signoff/flusram.toml BENCH --corner
-C`) of the same netlists. A whole CI run of the present commit has not been made.
+The figures come from the CI run of commit b5ea464 on a clean clone (`.ci/run`, SIGNOFF OPEN, 2568 s on eight
+cores), except where the last column names single bench runs (`signoff sim signoff/flusram.toml BENCH --corner C`)
+or the column configuration's own runs.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| march_typical, march | at least 512 | no figure: the transient stopped at 9.08 us with a 20 ns step; the present 5 ns step carried a deck of it past 10 us | tt | not known | CI 187cd80, cut deck |
-| march | at least 512 | 256, every read late (late_reads 34), 4 of 4 timed writes unfinished | ss_cold | missed, pending | CI 187cd80 |
-| march | at least 512 | no figure: the transient stopped at 11.8 us | sf_cold | pending | CI 187cd80 |
-| write_margin, mean minus 3 sigma | at least 30 mV | 100 samples, least 99.5 mV | sf_cold | met | CI 187cd80 |
-| read_margin | at least 60 mV | 223.9 / 201.3 / 246.9 / 233.9 / 205.8 mV | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI 187cd80 |
-| read_margin_mismatch | at least 60 mV | least 211.5 mV (tt), 221.4 mV (sf_cold) over the 32 samples that gave a figure; 8 were stopped by a log check since corrected | tt / sf_cold | not known | CI 187cd80 |
+| march_typical, march | at least 512 | 512 (32 of 32 in the deselect case) | tt | met | CI b5ea464 |
+| march | at least 512 | 512 | ff_hot | met | CI b5ea464 |
+| march | at least 512 | 256, every read late (late_reads 34), 4 of 4 timed writes unfinished | ss_cold | missed, pending | CI b5ea464 |
+| march | at least 512 | no figure: the transient stopped at 9.35 us and 9.54 us | sf_cold / fs_hot | pending | CI b5ea464 |
+| write_margin, mean minus 3 sigma | at least 30 mV | met, 100 samples, least sample 99.5 mV | sf_cold | met | CI b5ea464 |
+| read_margin | at least 60 mV | 223.9 / 201.3 / 246.9 / 233.9 / 205.8 mV | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI of 187cd80, stopped after this bench |
+| read_margin_mismatch | at least 60 mV | met, 20 samples at each corner | tt / sf_cold | met | CI b5ea464 |
 | read_margin_weak (own) | at least 60 mV | 199.8 / 218.8 mV | ss_cold / sf_cold | met | single runs |
-| access_time | at most 50 ns | 32.5 ns (code 4) | tt | met | single run, 20 ns step |
-| access_time_stretch | at most 30 ns | 32.5 ns | tt | missed (stretch) | single run, 20 ns step |
-| standby_leakage | at most 2 uA | 1.05 uA | ff_hot | met | single run, 20 ns step |
-| retention (stretch) | at least 256 bits | 256 at 0 and 70 C | ss_cold, held at 0.35 V | met | single run, 20 ns step |
+| access_time | at most 50 ns | 29.5 ns | tt | met | CI b5ea464 |
+| access_time_stretch | at most 30 ns | 29.5 ns | tt | met (stretch) | CI b5ea464 |
+| standby_leakage | at most 2 uA | 1.06 uA | ff_hot | met | CI b5ea464 |
+| active_current | at most 2 uA | 1.22 uA | tt | met | CI b5ea464 |
+| retention (stretch) | at least 256 bits | 3 of 10 runs gave no value (a singular-matrix warning before gmin stepping, which the log check then counted as an error; corrected in 76d2148); 256 at 0 and 70 C at ss_cold in a single run | each process corner, held at 0.35 V | not measured (stretch) | CI b5ea464 |
 | replica_step_min (own) | at least 1.3 | 1.303 / 1.326 | tt / ss_cold | met | single runs |
 | replica_step_max (own) | at most 1.6 | 1.309 / 1.403 | tt / ss_cold | met | single runs |
-| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 280.4 ns | ss_cold | missed, pending | single run |
-| active_current | at most 2 uA | not run on the present blocks | tt | not known | |
+| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 279.3 ns | ss_cold | missed, pending | CI b5ea464 |
 | model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending | |
-| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.5 / 200.4 / 244.9 / 224.4 / 206.6 mV, extracted column | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | single runs |
-| column DRC and LVS | zero errors, match | no violation; 167 devices and 40 ports match; 394.1 um2, 105.8 fF of wiring | | met | signoff run --only drc,lvs,pex |
+| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.5 / 200.4 / 244.9 / 224.4 / 206.6 mV, extracted column | tt / ss_cold / ff_hot / sf_cold / fs_hot | open: the replica beside it is not drawn | single runs |
+| column DRC and LVS | zero errors, match | no violation; 167 devices and 40 ports match; 394.1 um2, 105.8 fF of wiring | | met | signoff run of flusram_column.toml in a clean clone of 76d2148 |
 
 The column figures come from the extracted layout (capacitance only). The column's estimated wire loads were
 removed from its schematic when it was drawn, so until signoff/flusram.toml takes the extracted column the macro
