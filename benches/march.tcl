@@ -37,12 +37,13 @@ set operations [lmap op $operations {
 }]
 
 # probes: write timing on two columns of rows 0 and 15
+macro::netlist $netlist
 set probes {v(clk) v(xdut.sae) v(xdut.we) v(xdut.wwl0) v(xdut.wwl15)}
 set cells {}
 foreach column {0 1} {
     foreach row {0 15} {
         lappend cells $column $row
-        lappend probes "v(xdut.xcol$column.xcell$row.q)"
+        lappend probes "v([macro::cell_node $column $row q])"
     }
 }
 set stop [expr {[macro::edge_time [llength $operations]] + 20e-9}]
@@ -127,7 +128,7 @@ foreach op $operations {
             if {$k >= 16} {
                 foreach {column row} $cells {
                     if {$row == $addr} {
-                        set node xdut.xcol$column.xcell$row.q
+                        set node [macro::cell_node $column $row q]
                         set before [wave::at $wave $node $wwl]
                         set edge [expr {$before > $half ? "fall" : "rise"}]
                         set flip [wave::cross $wave $node $half $edge $wwl]
