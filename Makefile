@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/flusram.toml
 
-.PHONY: all test march signoff devices population crossings clean
+.PHONY: all test march signoff devices population crossings picture clean
 
 all: test
 
@@ -36,11 +36,16 @@ crossings:
 	$(SIGNOFF) sim -j 2 benches/crossings.toml write_margin read_margin replica periphery --out build/crossings
 	cat build/crossings/spec/table.md
 
-# the drawn column, from the kit's device generators
+# the drawn column and replica, from the kit's device generators and standard cells
 .PHONY: layout
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/flusram_column.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/flusram_replica.py
+
+# doc/column_layout.png and doc/replica_layout.png from the drawn blocks
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -93,9 +93,6 @@ xsae1_p detb det VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98
 xsae2_p SAE detb VDD VDD sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ the rising edge of SAE into 16 columns and the control
 xsae2_n SAE detb VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ release only
 
-* estimated wire
-cw_rblr RBLR VSS 8f
-cw_rwlr RWLR VSS 9.6f
-cw_det det VSS 0.5f
+* the wire loads of RBLR, RWLR and det come from the extracted layout
 
 .ends flusram_replica

@@ -1,26 +1,17 @@
-import pya
+import os
+import sys
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("flusram_column")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (CELL, RBL, RWL_PAD, STRAP, Frame, Row, box, label, layout, m2, m3, poly_contact, read_stack,
+                     row_base, square, start, tap, via)
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+start("flusram_column")
 
 # column floorplan: one NWell along the array, M2 along the column, M3 across it
 WIDTH = 5.9
-CELL = 2.4
-STRAP = 1.9
 TRACKS = {"VSS_L": 0.24, "WBL": 1.09, "VDD": 2.53, "WBLB": 3.97, "VSS_R": 4.84}
-RBL = 5.26
-PADS = {"WWL_L": 0.65, "WWL_R": 4.42, "RWL": 5.7}
-COLUMN_L, NWELL_L, NWELL_R, COLUMN_R, COLUMN_S = 0.94, 1.86, 2.9, 3.82, 5.11
+PADS = {"WWL_L": 0.65, "WWL_R": 4.42, "RWL": RWL_PAD}
+COLUMN_L, NWELL_L, NWELL_R, COLUMN_R = 0.94, 1.86, 2.9, 3.82
 
 # periphery spines (M2, x) and write bit lines (M4, x)
 VSS, VDD = 0.24, 5.68
@@ -29,110 +20,7 @@ SPINE = {"M": 0.75, "MB": 1.35, "SB": 1.35, "SAEB": 1.8, "SAE": 2.33, "OUTPUT": 
 M4_WBL, M4_WBLB = 1.89, 3.84
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
-def square(name, x, y, width, height=None):
-    height = width if height is None else height
-    box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def via(level, x, y):
-    """a via with its pads: M1 0.21 x 0.29, upper metals 0.2 x 0.72 on M2, 0.5 x 0.29 on M3"""
-    square(f"Via{level}", x, y, 0.19)
-    if level == 1:
-        square("Metal1", x, y, 0.21, 0.29)
-    square(f"Metal{level + 1}", x, y, *{1: (0.2, 0.72), 2: (0.5, 0.29), 3: (0.2, 0.72)}[level])
-    if level == 2:
-        square("Metal2", x, y, 0.2, 0.72)
-
-
-def poly_contact(x, y):
-    square("GatPoly", x, y, 0.3)
-    square("Cont", x, y, 0.16)
-    square("Metal1", x, y, 0.21, 0.26)
-
-
-def wire(name, x1, y1, x2, y2, width):
-    """a straight wire between two points on one axis"""
-    half = width / 2
-    if y1 == y2:
-        box(name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-    else:
-        box(name, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-
-
-def m2(x, y1, y2):
-    box("Metal2", x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
-
-
-def m3(y, x1, x2):
-    box("Metal3", min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
-
-
-def tap(model, x, y, size):
-    cell = layout.create_cell(model, "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
-    active = cell.bbox_per_layer(layer["Activ"])
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x) - active.center().x, um(y) - active.center().y)))
-
-
-def label(name, text, x, y):
-    square(name + ".pin", x, y, 0.1)
-    top.shapes(layer[name + ".pin"]).insert(pya.Text(text, um(x), um(y)))
-
-
-class Mos:
-    """a kit PCell; turned, its gate runs across the column and its current along it"""
-
-    def __init__(self, model, w, l, x, y, turned=False, ng=1):
-        # placed by its diffusion's lower left corner
-        cell = layout.create_cell(model, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-        turn = pya.Trans(pya.Trans.R90 if turned else pya.Trans.R0)
-        active = cell.bbox_per_layer(layer["Activ"]).transformed(turn)
-        place = pya.Trans(um(x) - active.left, um(y) - active.bottom) * turn
-        top.insert(pya.CellInstArray(cell.cell_index(), place))
-        self.x0, self.y0 = x, y
-        self.x1, self.y1 = x + active.width() / 1000, y + active.height() / 1000
-        centres = [shape.bbox().transformed(place).center() for shape in cell.shapes(layer["Cont"]).each()]
-        self.contacts = sorted({(c.y if turned else c.x) / 1000 for c in centres})
-        self.polys = sorted({(b.left / 1000, b.right / 1000) for b in
-                             (shape.bbox().transformed(place) for shape in cell.shapes(layer["GatPoly"]).each())})
-
-    @staticmethod
-    def length(model, w, l, ng=1):
-        cell = layout.create_cell(model, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-        return cell.bbox_per_layer(layer["Activ"]).width() / 1000
-
-
 # bit cells
-
-class Frame:
-    """local cell coordinates, mirrored about the cell's middle for odd rows"""
-
-    def __init__(self, y0, height, mirrored):
-        self.y0, self.height, self.mirrored = y0, height, mirrored
-
-    def y(self, value):
-        return self.y0 + (self.height - value if self.mirrored else value)
-
-    def box(self, name, x1, y1, x2, y2):
-        box(name, x1, self.y(y1), x2, self.y(y2))
-
-    def mos(self, model, w, l, x, y):
-        length = Mos.length(model, w, l)
-        return Mos(model, w, l, x, self.y(y + length) if self.mirrored else self.y(y), turned=True)
-
-    def poly_contact(self, x, y):
-        poly_contact(x, self.y(y))
-
-    def via(self, level, x, y):
-        via(level, x, self.y(y))
-
 
 def wordline_stack(frame, x, gate, line):
     frame.poly_contact(x, gate)
@@ -143,16 +31,6 @@ def wordline_stack(frame, x, gate, line):
         low, high = (low + high) / 2 - 0.36, (low + high) / 2 + 0.36
     frame.box("Metal2", x - 0.1, low, x + 0.1, high)
     square("Via2", x, frame.y(line), 0.19)
-
-
-def read_stack(frame, x, gate_q, gate_wl):
-    """rd_wl at the bit line end, rd_q at the VSS end, both turned the same way in every cell"""
-    frame.mos("nmos", 0.3, 0.25, x, gate_wl - 0.465)
-    frame.mos("nmos", 0.3, 0.25, x, gate_q - 0.465)
-
-
-def row_base(row):
-    return STRAP + row * CELL + (STRAP if row >= 8 else 0)
 
 
 def strap(y, edges):
@@ -182,7 +60,7 @@ def bit_cell(row):
     f.mos("nmos", 0.3, 0.13, COLUMN_R, 1.37)            # pd_qb
     f.mos("nmos", 0.3, 0.25, COLUMN_R, 0.23)            # wa_qb
     f.mos("pmos", 0.15, 0.3, NWELL_R, 1.255)            # pu_qb
-    read_stack(f, COLUMN_S, 1.775, 0.605)
+    read_stack(f)
 
     # gates qb (low) and q (high), q running on into the read stack
     f.box("GatPoly", 1.3, 0.56, 1.9, 0.69)
@@ -191,7 +69,6 @@ def bit_cell(row):
     f.box("GatPoly", 3.16, 1.71, 3.76, 1.84)
     f.box("GatPoly", 2.11, 1.625, 2.86, 1.925)
     f.poly_contact(2.01, 1.775)
-    f.box("GatPoly", 4.25, 1.71, 4.98, 1.84)
 
     # latch nodes
     f.box("Metal1", 0.94, 0.80, 1.24, 1.47)
@@ -200,7 +77,6 @@ def bit_cell(row):
     f.box("Metal1", 3.82, 0.93, 4.12, 1.60)
     f.box("Metal1", 2.92, 1.325, 3.82, 1.485)
     f.box("Metal1", 2.92, 0.495, 3.18, 1.485)
-    f.box("Metal1", 5.11, 0.84, 5.41, 1.54)
 
     # wordlines
     f.box("GatPoly", 0.75, 1.58, 1.0, 1.83)
@@ -254,98 +130,6 @@ def array():
 
 
 # periphery rows
-
-class Row:
-    """VSS rail at local 0 and VDD rail at the row's height; a mirrored row has its VSS rail on top"""
-
-    def __init__(self, top, height, mirrored, n_width, p_width):
-        self.top, self.height, self.mirrored = top, height, mirrored
-        self.n_top = 0.5 + n_width
-        self.p_bottom = height - 0.6 - p_width
-        self.gl, self.gu = self.n_top + 0.325, self.p_bottom - 0.325
-        self.gm = (self.gl + self.gu) / 2
-        self.pmos_span = []
-        for rail in [0, height]:
-            self.box("Metal1", 0, rail - 0.15, WIDTH, rail + 0.15)
-        self.box("NWell", 0, self.n_top + 0.31, WIDTH, height + 0.5)
-
-    def y(self, value):
-        return self.top - value if self.mirrored else self.top - self.height + value
-
-    def box(self, name, x1, y1, x2, y2):
-        box(name, x1, self.y(y1), x2, self.y(y2))
-
-    def mos(self, model, w, l, x, ng=1):
-        cell = layout.create_cell(model, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-        height = cell.bbox_per_layer(layer["Activ"]).height() / 1000
-        low = 0.5 if model == "nmos" else self.height - 0.6 - height
-        device = Mos(model, w, l, x, min(self.y(low), self.y(low + height)), ng=ng)
-        device.band = (low, low + height)
-        device.edge = low + height if model == "nmos" else low
-        device.rail = 0 if model == "nmos" else self.height
-        if model == "pmos":
-            self.pmos_span += [device.x0, device.x1]
-        return device
-
-    def wire(self, x1, y1, x2, y2):
-        wire("Metal1", x1, self.y(y1), x2, self.y(y2), 0.16)
-
-    def tie(self, device, index):
-        x = device.contacts[index]
-        self.box("Metal1", x - 0.08, device.rail, x + 0.08, sum(device.band) / 2)
-
-    def join(self, first, i, second, j):
-        low = 0.5 if first.rail == 0 else self.height - 0.9
-        self.box("Metal1", first.contacts[i] - 0.08, low, second.contacts[j] + 0.08, low + 0.3)
-
-    def drain(self, n, i, p, j, y):
-        self.wire(n.contacts[i], n.edge - 0.1, n.contacts[i], y)
-        self.wire(n.contacts[i], y, p.contacts[j], y)
-        self.wire(p.contacts[j], y, p.contacts[j], p.edge + 0.1)
-
-    def poly(self, x1, y1, x2, y2):
-        """a 0.13 um poly strip along one axis"""
-        wire("GatPoly", x1, self.y(y1), x2, self.y(y2), 0.13)
-
-    def gate(self, device, x, y, finger=0):
-        left, right = device.polys[finger]
-        stem = min(max(x, left + 0.065), right - 0.065)
-        self.poly(stem, device.edge, stem, y)
-        self.reach(stem, x, y)
-        poly_contact(x, self.y(y))
-
-    def reach(self, stem, x, y):
-        """poly from a stem to a pad; a short reach is as tall as the pad, so that it leaves no notch"""
-        if abs(x - stem) <= 0.5:
-            self.box("GatPoly", min(stem - 0.065, x - 0.15), y - 0.15, max(stem + 0.065, x + 0.15), y + 0.15)
-        else:
-            self.poly(stem, y, x, y)
-
-    def link(self, n, p):
-        left = max(n.polys[0][0], p.polys[0][0])
-        self.poly(left + 0.065, n.edge, left + 0.065, p.edge)
-
-    def pin(self, x, y, pad=None):
-        """a via to M2; an isolated pad grows up, down (local) or wide to the minimum M1 area"""
-        square("Via1", x, self.y(y), 0.19)
-        square("Metal1", x, self.y(y), 0.21, 0.29)
-        if pad == "wide":
-            square("Metal1", x, self.y(y), 0.43, 0.21)
-        elif pad:
-            shift = 0.07 if pad == "up" else -0.07
-            square("Metal1", x, self.y(y + shift), 0.21, 0.43)
-
-    def stack(self, x, y, levels, pad=None):
-        self.pin(x, y, pad)
-        for level in levels[1:]:
-            via(level, x, self.y(y))
-        m2(x, self.y(y) - 0.215, self.y(y) + 0.215)
-
-    def finish(self):
-        if self.pmos_span:
-            low = self.p_bottom - 0.3
-            self.box("pSD", min(self.pmos_span) - 0.18, low, max(self.pmos_span) + 0.18, self.height - 0.3)
-
 
 def read_front(row):
     mi_n = row.mos("nmos", 0.15, 0.25, 0.55)
@@ -531,7 +315,7 @@ def periphery():
     top = -0.45
     for height, mirrored, n_width, p_width in [(3.4, False, 0.3, 0.5), (3.6, True, 0.3, 0.5), (3.6, False, 0.3, 0.5),
                                                (3.9, True, 0.75, 0.75), (3.4, False, 0.6, 0.3), (3.4, True, 0.3, 0.6)]:
-        rows.append(Row(top, height, mirrored, n_width, p_width))
+        rows.append(Row(top, height, mirrored, n_width, p_width, (0, WIDTH)))
         top -= height
     front, master, slave, output, write, cross = rows
     read_front(front)
