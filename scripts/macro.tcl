@@ -10,14 +10,17 @@ namespace eval macro {
     variable power_up 1e-6
     # reset held through the supply ramp and one clock period after it
     variable reset_release 700e-9
+    # initial qb - q of every cell at power-up (V)
+    variable power_up_skew 0.02
     variable source_ohms 2000
     variable supply_ohms 5
     variable bypass 1e-9
     variable load 5e-15
 
-    # largest step: a 20 ns step carried the tt march of the previous replica, but with the present
-    # blocks it lost the supply node at 9.1 us, which a 5 ns step passed
-    variable step 5e-9
+    # largest step: with itl4 100 and a 0.01 fF shunt on every node a 20 ns step carried the marches at
+    # tt and fs_hot to their ends, in about 80% of the time points of a 5 ns step (see the note on
+    # whole-macro transient stops)
+    variable step 20e-9
 
     # input hold time after the rising edge, by corner (datasheet)
     variable hold {tt 20e-9 ff_hot 10e-9 fs_hot 10e-9 ss_cold 200e-9 sf_cold 100e-9}
@@ -149,6 +152,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     variable load
     variable edge
     variable reset_release
+    variable power_up_skew
     validate $operations
     if {![dict exists $hold $corner]} {
         error "macro: no hold time for corner $corner"
@@ -196,12 +200,24 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         [string trim $header] \
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
         "* at the default abstol and vntol the solver stops where all four address latches flip together" \
-        ".option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu" \
+        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 klu" \
         ".include $netlist"]
     if {![netlist $netlist]} {
         lappend text ".include cells/flusram_column.spice"
     }
     lappend text ".include cells/flusram.spice" ""
+
+    # a matched array ramps up at its metastable point, where the solver stops once many cells resolve
+    # together; each cell starts with qb 20 mV above q, as mismatch would tip it in silicon
+    if {![llength $supply]} {
+        set states {}
+        for {set row 0} {$row < 16} {incr row} {
+            for {set column 0} {$column < 16} {incr column} {
+                lappend states "v([cell_node $column $row q])=0" "v([cell_node $column $row qb])=$power_up_skew"
+            }
+        }
+        lappend text ".ic [join $states]" ""
+    }
 
     # supply with a real ramp through the source impedance
     if {![llength $supply]} {
