@@ -3,12 +3,11 @@
 .subckt flusram CLK RSTN CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * control and input latches
-* RSTN reaches only the columns' capture, which it clears; the control has no reset yet
 * the far-end returns WEF, WWLENF and RWLENF are the same nets in this schematic
-xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE WE WWLEN RWLEN RA0 RA1 RA2 RA3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 WE WWLEN RWLEN PCHB VDD VSS flusram_ctrl
+xctrl CLK RSTN CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE WE WWLEN RWLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 WE WWLEN RWLEN PCHB VDD VSS flusram_ctrl
 
 * row decoder and wordline drivers
-xrowdec RA0 RA1 RA2 RA3 WWLEN RWLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR VDD VSS flusram_rowdec
+xrowdec PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WWLEN RWLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLR VDD VSS flusram_rowdec
 
 * replica bitline and sense-enable
 xreplica RWLR TRIM0 TRIM1 TRIM2 PCHB SAE VDD VSS flusram_replica
