@@ -69,9 +69,12 @@ vtrim2 trim2_src 0 {vdd}
 rtrim2 trim2_src trim2 2k
 
 * blocks
-* the far-end returns of WE, WWLEN and RWLEN are the same nets, as in the macro
-xctrl clk rstn cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae we wwlen rwlen pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 we wwlen rwlen pchb vdd vss flusram_ctrl
-xrowdec pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wwlen rwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr vdd vss flusram_rowdec
+* the far-end returns of WE, WWLEN and RWLEN are the same nets, as in the macro; the control and the
+* decoder take their supply through ammeters
+vmeter_ctrl vdd vdd_ctrl 0
+vmeter_rowdec vdd vdd_rowdec 0
+xctrl clk rstn cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae we wwlen rwlen pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 we wwlen rwlen pchb vdd_ctrl vss flusram_ctrl
+xrowdec pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wwlen rwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr vdd_rowdec vss flusram_rowdec
 xreplica rwlr trim0 trim1 trim2 pchb sae vdd vss flusram_replica
 
 * write wordlines: 32 access gates and 50 um of wire each; rows 0 and 15 have two in real cells
@@ -238,7 +241,7 @@ cw_wbl wbl vss 12.9f
 cw_wblb wblb vss 13.9f
 cw_dq0 dq0 vss 6f
 
-.save v(clk) v(rstn) v(we) v(wwlen) v(rwlen) v(pchb) v(sae) v(rwlr) v(dq0) v(dq1) v(wbl) v(wblb) v(xctrl.latch_en)
+.save i(vmeter_ctrl) i(vmeter_rowdec) v(clk) v(rstn) v(we) v(wwlen) v(rwlen) v(pchb) v(sae) v(rwlr) v(dq0) v(dq1) v(wbl) v(wblb) v(xctrl.latch_en)
 .save v(xcell0.q) v(xcell15.q)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
@@ -252,14 +255,16 @@ set half = "$&half"
 set low = "$&low"
 set high = "$&high"
 
-tran 10n 6.5u
+* a 20 ns largest step stopped at sf_cold with a timestep too small at 1.58 us; at tt a 10 ns step gives
+* the edges of a 1 ns step within 0.1 ns in half the time
+tran 10n 7u
 
 * clock edges
 foreach k 1 2 3 4 5 6 7 8 9 10
   let tc$k = -1
   meas tran tc$k when v(clk)=$half rise=$k > /dev/null
 end
-let tc11 = 6.5e-6
+let tc11 = 7e-6
 set tc1 = "$&tc1"
 set tc2 = "$&tc2"
 set tc3 = "$&tc3"
@@ -536,6 +541,12 @@ let hold_ns = 0
 foreach k 1 2 3 4 5 6 7 8 9 10
   let hold_ns = max(hold_ns, latch_close$k - tc$k)
 end
+* idle current of the control and the decoder, clock stopped low after the last read
+meas tran ctrl_idle avg i(vmeter_ctrl) from=6.8u to=7u > /dev/null
+meas tran rowdec_idle avg i(vmeter_rowdec) from=6.8u to=7u > /dev/null
+let ctrl_idle_na = abs(ctrl_idle)*1e9
+let rowdec_idle_na = abs(rowdec_idle)*1e9
+
 let glitch_mv = excursion*1e3
 let reset_ns = (idle - reset_fall)*1e9
 let clk_rwl_ns = clk_rwl_ns*1e9
@@ -573,6 +584,8 @@ echo "we_trail_ns = $&we_trail_ns"
 echo "flip_ns = $&flip_ns"
 echo "write_time_ratio = $&write_time_ratio"
 echo "hold_ns = $&hold_ns"
+echo "ctrl_idle_na = $&ctrl_idle_na"
+echo "rowdec_idle_na = $&rowdec_idle_na"
 .endc
 
 .end

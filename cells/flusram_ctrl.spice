@@ -43,13 +43,13 @@ xpc mid2 C VDD VDD sg13_lv_pmos w={wp} l=0.3u ad={wp*0.34u} as={wp*0.34u} pd={2*
 * transparent while EN is high; Q follows D
 .subckt flusram_ctrl_latch D EN ENB Q VDD VSS wn=0.5u wp=1u
 xin_p1 in_p D VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ stacked pull-up twice the NMOS, PMOS being weaker near threshold
-xin_p2 store ENB in_p VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xin_p2 store ENB in_p VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as the other pull-up
 xin_n2 store EN in_n VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives only the output inverter and the keeper
-xin_n1 in_n D VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xkeep_p1 keep_p Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkeep_p2 store EN keep_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkeep_n2 store ENB keep_n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkeep_n1 keep_n Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xin_n1 in_n D VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as the other pull-down
+xkeep_p1 keep_p Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper: holds the state only, least size
+xkeep_p2 store EN keep_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper
+xkeep_n2 store ENB keep_n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper
+xkeep_n1 keep_n Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper
 xout_n Q store VSS VSS sg13_lv_nmos w={wn} l=0.3u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ width from the instance
 xout_p Q store VDD VDD sg13_lv_pmos w={wp} l=0.3u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ width from the instance
 .ends flusram_ctrl_latch
@@ -130,13 +130,13 @@ xstarted started read_b write_b VDD VSS flusram_ctrl_nand2 wn=0.5u wp=1u  $ one 
 
 * read state
 xset_read set_read_b CLK armed read_request VDD VSS flusram_ctrl_nand3 wn=2u wp=1.5u  $ the read latch and the precharge driver
-xread read set_read_b read_b VDD VSS flusram_ctrl_nand2 wn=1u wp=3u  $ three gates; the PMOS starts the read
+xread read set_read_b read_b VDD VSS flusram_ctrl_nand2 wn=1u wp=3u  $ two gates; the PMOS starts the read
 xread_b read_b read sae_b RSTN VDD VSS flusram_ctrl_nand3 wn=1.5u wp=2u  $ the precharge driver; the PMOS ends the read
 xsae_b sae_b SAE VDD VSS flusram_ctrl_inv wn=1u wp=1u  $ low trip point, so the read ends early on the slow rise of SAE
 
 * write state
 xset_write set_write_b CLK armed write_request VDD VSS flusram_ctrl_nand3 wn=2u wp=1.5u  $ the write latch and the WE driver
-xwrite write set_write_b write_b VDD VSS flusram_ctrl_nand2 wn=1u wp=3u  $ three gates; the PMOS starts the write
+xwrite write set_write_b write_b VDD VSS flusram_ctrl_nand2 wn=1u wp=3u  $ two gates; the PMOS starts the write
 xwrite_b write_b write done_b RSTN VDD VSS flusram_ctrl_nand3 wn=1.5u wp=2u  $ the WE driver; the PMOS ends the write
 
 * read enables
@@ -144,13 +144,12 @@ xrwlen_pre rwlen_b read sae_b VDD VSS flusram_ctrl_nand2 wn=1.5u wp=3u  $ the dr
 xrwlen RWLEN rwlen_b VDD VSS flusram_ctrl_inv wn=2u wp=8u  $ 18 nand2_2 inputs and 7 fF of wire
 
 * read row copy
-* a row gate and driver of the decoder with the load of a read wordline, so that the precharge
-* returns only after every RWL has fallen; the sense inverter makes the copy a little slower than a
-* row both ways, the safe side; the select input is tied to VDD, because a tie cell takes
-* microseconds to come up at ss_cold
+* a row gate and driver of the decoder with the gate load of a read wordline, counting the inverter that
+* reads it, so that the precharge returns only after every RWL has fallen; the select input is tied to
+* VDD, because a tie cell takes microseconds to come up at ss_cold
 xread_row_gate read_row_gate_b RWLENF VDD VDD VSS sg13g2_nand2_2
 xread_row_drv read_row read_row_gate_b VDD VSS sg13g2_inv_2
-xread_row_load VSS read_row VSS VSS sg13_lv_nmos w=2.1u l=0.25u ad=0.714p as=0.714p pd=4.88u ps=4.88u  $ gate area of a row's sixteen read stacks
+xread_row_load VSS read_row VSS VSS sg13_lv_nmos w=2.1u l=0.25u ad=0.714p as=0.714p pd=4.88u ps=4.88u  $ with the inverter below, the gate area of a row's sixteen read stacks
 cw_read_row read_row VSS 10f
 xread_row_b read_row_b read_row VDD VSS flusram_ctrl_inv wn=0.75u wp=3u  $ the precharge driver; wide PMOS for a trip point near half supply
 
@@ -171,7 +170,7 @@ xwwlen WWLEN wwlen_b VDD VSS flusram_ctrl_inv wn=2u wp=8u  $ 17 nand2_2 inputs a
 * write row copy
 xwrite_row_gate write_row_gate_b WWLENF VDD VDD VSS sg13g2_nand2_2
 xwrite_row_drv write_row write_row_gate_b VDD VSS sg13g2_inv_2
-xwrite_row_load VSS write_row VSS VSS sg13_lv_nmos w=6.9u l=0.25u ad=2.346p as=2.346p pd=14.48u ps=14.48u  $ gate area of a row's 32 write-access devices
+xwrite_row_load VSS write_row VSS VSS sg13_lv_nmos w=6.9u l=0.25u ad=2.346p as=2.346p pd=14.48u ps=14.48u  $ with the inverter below, the gate area of a row's 32 write-access devices
 cw_write_row write_row VSS 10f
 xwrite_row_b write_row_b write_row VDD VSS flusram_ctrl_inv wn=0.75u wp=3u  $ the WE driver and the timer; wide PMOS for a trip point near half supply
 

@@ -71,8 +71,8 @@ xgate_rwl14 rwlb14 RWLEN sel14 VDD VSS sg13g2_nand2_2
 xgate_rwl15 rwlb15 RWLEN sel15 VDD VSS sg13g2_nand2_2
 
 * write wordline drivers
-* inv_2 into 32 access gates and 10 fF: 92 ns up and 49 ns down at ss_cold, where an inv_4 took
-* 108 ns up because it loads the row gate twice as much, and would double the idle PMOS leakage
+* inv_2 into 32 access gates and 10 fF: 91 ns up and 53 ns down from WWLEN at ss_cold, where an
+* inv_4 took 108 ns up because it loads the row gate twice as much, and would double the idle PMOS leakage
 xdrv_wwl0 WWL0 wwlb0 VDD VSS sg13g2_inv_2
 xdrv_wwl1 WWL1 wwlb1 VDD VSS sg13g2_inv_2
 xdrv_wwl2 WWL2 wwlb2 VDD VSS sg13g2_inv_2
@@ -91,7 +91,7 @@ xdrv_wwl14 WWL14 wwlb14 VDD VSS sg13g2_inv_2
 xdrv_wwl15 WWL15 wwlb15 VDD VSS sg13g2_inv_2
 
 * read wordline drivers
-* inv_2 into 16 read-stack gates and 10 fF: 87 ns up and 41 ns down at ss_cold
+* inv_2 into 16 read-stack gates and 10 fF: 86 ns up and 44 ns down from RWLEN at ss_cold
 xdrv_rwl0 RWL0 rwlb0 VDD VSS sg13g2_inv_2
 xdrv_rwl1 RWL1 rwlb1 VDD VSS sg13g2_inv_2
 xdrv_rwl2 RWL2 rwlb2 VDD VSS sg13g2_inv_2

@@ -125,10 +125,12 @@ in the same way by a reviewer who had no part in the revision.
        took 521 ns from the latches opening to a new select.
      - high
      - Custom input latches and predecode, address latches that open once WWLEN and RWLEN are low at their far
-       ends, and the kit row path budgeted at 120 ns each way. Not built yet. The macro still runs the kit-cell
-       control and row decoder, so the case holds at ss_cold.
-     - march at ss_cold (pending, runs/march-ss_cold.rst); the periphery bench prints its figures but has no
-       row yet
+       ends, and the kit row path budgeted at 120 ns each way. Built. At ss_cold a write drops WE 352 ns after
+       CLK and the next select and data settle by 398 ns, and the march there finished every write. A read that
+       follows a read is still refused at ss_cold, because SAE falls only 744 ns after CLK (note on
+       sense-enable recovery).
+     - periphery bench at every corner (clk_we_low_ns, write_cycle_ns, read_cycle_ns, read_recovery_ns, no row);
+       march at ss_cold (pending, runs/march-ss_cold.rst)
    * - R8
      - One code of guard was far less than 1.3 times in sense time, because the steps were judged on RBLR's
        time to trip alone and the detector and SAE driver add a part that no code changes.
@@ -141,10 +143,11 @@ in the same way by a reviewer who had no part in the revision.
      - With no reset the logic_reset row could not pass, since every register and every far-end return starts
        unknown in Icarus.
      - high
-     - An active-low asynchronous RSTN pin. It clears the columns' capture, so Q is 0 after reset, and every
-       macro bench holds it low through the supply ramp and one clock period after. The control's own reset
-       (cycle state cleared, enables low, precharge on) comes with the custom control and is not built yet.
-     - march, access, active, standby and retention drive RSTN; logic_reset is pending
+     - An active-low asynchronous RSTN pin. It clears the columns' capture, so Q is 0 after reset, clears the
+       control's cycle state, holds WE, WWLEN and RWLEN low and turns the precharge on. Every macro bench holds
+       it low through the supply ramp and one clock period after.
+     - march, access, active, standby and retention drive RSTN; the periphery bench cuts a write with RSTN and
+       checks that every enable and the wordline are low before it rises (reset_ok); logic_reset is pending
    * - R10
      - The CI budget did not close: 45 read-margin runs and five marches already exceeded 200 CPU-minutes, and
        retention on a column deck could show only 16 of 256 bits.

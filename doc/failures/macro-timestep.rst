@@ -44,3 +44,20 @@ Status
 Open. The march at sf_cold gives no figure and stays on the pending list, and the 5 ns step keeps the macro
 decks slow. Backward Euler integration (maxord 1) was still running past 9 us on the cut tt deck when it was
 stopped, so it is untried as a fix.
+
+Stop at the end of the supply ramp at tt
+----------------------------------------
+
+With the custom control, the macro decks at tt stop at 205.457 ns with "timestep too small, trouble with node
+vdd", at any largest step from 4 to 6 ns. The march, access and active benches at tt (trim code 5) give no figure.
+The control turns the precharge on earlier in the ramp than the kit-cell control did, and the replica then starts
+to drop SAE at 205 ns, just after the ramp ends and while the 256 cells are still resolving from power-up. The
+stop follows the fall of SAE. A copy of the access deck cut at 400 ns runs through when that fall moves: with the
+replica's detector pull-up doubled (SAE at half the supply at 208 ns), at trim code 0 (196 ns) or with the
+kit-cell control (241 ns). It also runs through with rshunt 1e12 added to the solver options. Disconnecting the
+control from SAE, gmin 1e-11, or a direct reset pull-down on PCHB each left the stop in place. The march at
+ss_cold with the same control passed the ramp and ran to its end.
+
+Not fixed. The decks keep the solver options above. A faster release of SAE in the replica, which the read at
+ss_cold needs as well (see the note on sense-enable recovery), let the cut deck run through, but one such run does
+not show that the stop is gone.

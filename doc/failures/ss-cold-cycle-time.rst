@@ -1,52 +1,90 @@
-Periphery too slow for a 2 MHz cycle at ss_cold (open)
-=======================================================
+Periphery too slow for a 2 MHz cycle at ss_cold
+===============================================
 
 What failed
 -----------
 
-At ss_cold (ss, 0.45 V, 0 C) the control logic and row decoder cannot complete a cycle in
-500 ns. In the periphery testbench at 2 MHz the write of row 15 never raises WWL15 before
-CLK falls, the input latches have not reopened by the next rising edge, and the read of
-row 0 that follows starts neither RWL0 nor RWLR. The same netlists pass the testbench at
-ss_cold with a 2 us clock period, and at 2 MHz at tt, sf_cold, ff_hot and fs_hot.
+With the control logic and row decoder built from kit cells, no cycle fitted in 500 ns at ss_cold (ss, 0.45 V,
+0 C). In the periphery testbench at 2 MHz the write of row 15 never raised WWL15 before CLK fell, the input
+latches had not reopened by the next rising edge, and the read of row 0 that followed started neither RWL0 nor
+RWLR. With a 2 us period every step completed: CLK to WWL took 454 ns, CLK to RWL 342 ns, and CLK falling to the
+next row select after a write 1002 ns.
 
 Cause
 -----
 
-Every gate is a kit standard cell, whose NMOS sits at the minimum length, where the
-reverse short channel effect makes it weakest. A kit inverter with a fanout of 4 takes
-1.65 ns at tt and 37 ns at ss_cold (22.5 times), and a dlygate4sd3_1 takes 6.0 ns and
-99 ns (16.5 times). Loaded stages in the periphery take 40 to 100 ns each at ss_cold,
-so a 250 ns clock phase holds three to five of them.
+Every gate was a kit standard cell, whose NMOS sits at the minimum length, where the reverse short channel effect
+makes it weakest. A kit inverter with a fanout of 4 took 1.65 ns at tt and 37 ns at ss_cold (22.5 times), and
+loaded stages took 40 to 100 ns each at ss_cold.
 
-.. list-table:: Periphery at ss_cold with a 2 us period
+Fix
+---
+
+Every timing path outside the row decoder and the wordline drivers is now a custom gate with both devices at
+l = 0.3 um: the input latches, the 2+2 predecode, the cycle state, the write timer and the enable drivers. The
+decoder keeps one kit select gate per row, which settles while the previous wordline falls, and two kit stages
+(row gate and driver) on each wordline. The address latches open once WWLEN and RWLEN are low at their far ends,
+and the data latches wait for WE as well.
+
+.. list-table:: ss_cold, trim code 5, periphery bench, schematic (ns)
    :header-rows: 1
 
    * - Path
-     - Time (ns)
-     - Available at 2 MHz (ns)
-   * - CLK rising to WWL, write
-     - 454
-     - 250, less the cell flip
-   * - CLK falling to the input latches open, after a write
-     - 481
-     - 250
-   * - CLK falling to the next row select, after a write
-     - 1002
-     - 250 plus the decode time of the next cycle
-   * - CLK rising to RWL, read
-     - 342
-     - 60 in the ss_cold read budget
+     - Budget
+     - Measured
+   * - CLK rising to RWLEN
+     - 40
+     - 33
+   * - CLK rising to WE
+     - 40
+     - 24
+   * - WE to WWLEN
+     - 20
+     - 23
+   * - Enable to wordline rising, kit row gate and driver
+     - 120
+     - 86 (RWL), 91 (WWL)
+   * - WWL rising to WWLEN falling, write timer
+     - 60
+     - 102
+   * - WWLEN falling to WWL low
+     - 120
+     - 53
+   * - WWL low to WE low
+     - 20
+     - 59
+   * - SAE rising to RWLEN low
+     - 30
+     - 33
+   * - Address latches open to the next select settled
+     - 150
+     - 92
+   * - CLK rising to RWL (clk_rwl_ns)
+     - 160
+     - 119.0
+   * - CLK rising to WWL (clk_wwl_ns)
+     - 180
+     - 137.8
+   * - Write: CLK rising to WE low (clk_we_low_ns)
+     - 410
+     - 351.6
+   * - Write: CLK rising to the next select and data settled (write_cycle_ns)
+     - 420
+     - 398.0
+   * - Read: CLK rising to the next select settled (read_cycle_ns)
+     - 440
+     - 456.4
+
+Edges are taken at half the supply, and a select counts as settled at nine tenths of it. The totals come from
+`signoff sim signoff/flusram.toml periphery --corner ss_cold` on the control and decoder of commit 1040843, and
+the single paths from the same deck with every node saved. The write timer is kept longer than its budget line,
+since it gives the cell 3.9 times its flip time with the wordline high, and the write still ends within its
+total.
 
 Status
 ------
 
-Not fixed. Sizing cannot recover a factor of two to four. A fix needs a change of
-architecture, for example one of these:
-
-- faster gates on the critical paths, such as custom gates with NMOS near L = 0.35 um,
-  which carry about seven times the current of the kit's 0.13 um NMOS at ss and 0 C
-- write bitlines driven from the latched data during the low phase, so that the high
-  phase holds only the four stages from CLK to WWL
-- fewer stages between the end of a cycle and the next decode, which the rule that the
-  latches open only after WE, WWLEN and RWLEN have fallen makes hard
+The write cycle fits at ss_cold, and the whole-macro march there finished every write at 2 MHz. The read misses
+its total by 16 ns because RWL to SAE at code 5 takes 185 ns against a budget of 100 ns, and a read that follows
+a read is refused because SAE of the first is still high at the next rising edge. Both lie in the replica (see
+the note on sense-enable recovery), and the control's own share of the read fits its budget.
