@@ -50,7 +50,10 @@ for {set code 0} {$code < $trim::codes} {incr code} {
         set fitting $code
     }
 }
-puts "RWL to SAE within the $trim::cycle_sae_ns ns that a 500 ns read cycle leaves: codes 0 to $fitting"
+set slower [lrange {0 1 2 3 4 5 6 7} [expr {$fitting + 1}] end]
+puts "RWL to SAE within the $trim::cycle_sae_ns ns that a 500 ns read cycle leaves: codes 0 to $fitting\
+    ([expr {[llength $slower] ? "codes [join $slower {, }] serve slower clocks" : "every code"}]),\
+    and the search accepts codes up to $trim::last_code"
 
 for {set code 0} {$code < $trim::codes} {incr code} {
     set read [lindex $reads $code]
@@ -59,9 +62,10 @@ for {set code 0} {$code < $trim::codes} {incr code} {
 }
 puts [format "step_min = %.3f" [tcl::mathfunc::min {*}$steps]]
 puts [format "step_max = %.3f" [tcl::mathfunc::max {*}$steps]]
+puts "cycle_code = $fitting"
 
-# the search rejects a die beyond the last code inside the cycle at ss_cold, which must agree with these times
-if {$env(SIGNOFF_CORNER) eq "ss_cold" && $fitting != $trim::last_code} {
-    puts stderr "the last code inside the read cycle at ss_cold is $fitting, and the search stops at $trim::last_code"
+# a code that fits the cycle at ss_cold must never be one that the search rejects
+if {$env(SIGNOFF_CORNER) eq "ss_cold" && $fitting > $trim::last_code} {
+    puts stderr "code $fitting fits the read cycle at ss_cold, but the search rejects codes above $trim::last_code"
     exit 1
 }

@@ -39,7 +39,7 @@ xrd_q15 rs15 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28
 xrd_wl15 RBLR RWLR rs15 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge
-xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u for ss_cold, where it restores 1.5 pF at code 7 between reads
+xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u for ss_cold, where it restores 1.3 pF at code 7 between reads
 
 * trim decode, thermometer t1 to t7
 xor01 t01 TRIM0 TRIM1 VDD VSS sg13g2_or2_1
@@ -52,26 +52,27 @@ xt6 t6 TRIM1 TRIM2 VDD VSS sg13g2_and2_1
 xt7 t7 TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_and3_1
 
 * trimmed load
-* each code lengthens the whole time from RWLR to SAE about 1.31 times at tt (replica bench), which gives
-* 1.33 to 1.42 at ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge
+* sized on the extracted column so that each code lengthens the whole time from RWLR to SAE 1.308 times
+* at tt; ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge, then gives 1.32
+* to 1.35 and stays under 250 ns at code 7
 * the switch to VSS sits at the cap's foot, where its gate sees the full supply at any RBLR level; an
 * unused cap has its foot tied to RBLR instead, since a floating foot is driven below VSS by the fall of
 * RBLR and turns its switch on backwards
-xc1 RBLR f1 cap_cmim w=7.06u l=7.06u  $ 75.9 fF
-xc2 RBLR f2 cap_cmim w=8.31u l=8.31u  $ 104.9 fF
-xc3 RBLR f3 cap_cmim w=9.40u l=9.40u  $ 134.0 fF
-xc4 RBLR f4 cap_cmim w=10.96u l=10.96u  $ 181.9 fF
-xc5 RBLR f5 cap_cmim w=12.65u l=12.65u  $ 242.1 fF
-xc6 RBLR f6 cap_cmim w=14.76u l=14.76u  $ 329.1 fF
-xc7 RBLR f7 cap_cmim w=17.05u l=17.05u  $ 438.8 fF
+xc1 RBLR f1 cap_cmim w=6.41u l=6.41u  $ 62.7 fF
+xc2 RBLR f2 cap_cmim w=7.51u l=7.51u  $ 85.8 fF
+xc3 RBLR f3 cap_cmim w=8.67u l=8.67u  $ 114.1 fF
+xc4 RBLR f4 cap_cmim w=10.09u l=10.09u  $ 154.3 fF
+xc5 RBLR f5 cap_cmim w=11.64u l=11.64u  $ 205.1 fF
+xc6 RBLR f6 cap_cmim w=13.42u l=13.42u  $ 272.3 fF
+xc7 RBLR f7 cap_cmim w=15.70u l=15.70u  $ 372.2 fF
 * l=0.25u like the stacks, so that R times C slows with the discharge over corners; about 1 um of width for each 150 fF
 xsw1 f1 t1 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsw2 f2 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsw3 f3 t3 VSS VSS sg13_lv_nmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsw2 f2 t2 VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsw3 f3 t3 VSS VSS sg13_lv_nmos w=0.7u l=0.25u ad=0.238p as=0.238p pd=2.08u ps=2.08u
 xsw4 f4 t4 VSS VSS sg13_lv_nmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsw5 f5 t5 VSS VSS sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xsw6 f6 t6 VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsw7 f7 t7 VSS VSS sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsw5 f5 t5 VSS VSS sg13_lv_nmos w=1.3u l=0.25u ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xsw6 f6 t6 VSS VSS sg13_lv_nmos w=1.8u l=0.25u ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xsw7 f7 t7 VSS VSS sg13_lv_nmos w=2.4u l=0.25u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 * minimum size: only sets the foot's level between reads, the cap itself carries the foot along
 xsh1 f1 t1 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsh2 f2 t2 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -82,16 +83,37 @@ xsh6 f6 t6 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps
 xsh7 f7 t7 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * detector
-* twice the column's sense inverter at the same ratio, so it trips at the same point with twice the drive;
-* its min-length PMOS lags at ss_cold as much as the column's, so SAE waits for the sense output there
-xdet_p det RBLR VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdet_n det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* six copies of the column's sense inverter as drawn, so it trips at the same point and, like the
+* column's, waits at ss_cold until RBLR is near ground; six give the drive for the first driver stage
+xdet_p0 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n0 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_p1 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n1 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_p2 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n2 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_p3 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n3 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_p4 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n4 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_p5 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdet_n5 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * sense-enable driver into 16 columns and the control
-xsae1_n detb det VSS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ l=0.5u: lower threshold than the column's stages, so detb falls early on the slow rise of det
-xsae1_p detb det VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ restores detb after the read, off the critical edge; narrow, so it hardly fights the fall
-xsae2_p SAE detb VDD VDD sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ the rising edge of SAE into 16 columns and the control
-xsae2_n SAE detb VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ release only
+* every 0.1 ns that this driver takes at tt costs about 7 ns at code 7 at ss_cold, because the trim caps
+* must make up for it to keep the steps at tt
+xsae1_n detb det VSS VSS sg13_lv_nmos w=3u l=0.35u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ l=0.35u: lower threshold than the detector, so detb falls early on the slow rise of det
+xsae1_p detb det VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeps detb high between reads; narrow, so it hardly fights the fall
+xsae2_p SAE detb VDD VDD sg13_lv_pmos w=14u l=0.25u ad=4.76p as=4.76p pd=28.68u ps=28.68u  $ the rising edge of SAE into 16 columns and the control
+xsae2_n SAE detb VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ small, so it hardly fights the rise
+
+* end of read
+* precharge clears det, detb and SAE directly: RBLR at code 7 takes about 100 ns to pass the trip point
+* again at ss_cold, and SAE, which holds the control's read flop in reset, must be low before the next edge
+xpchb_p pchbb PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpchb_n pchbb PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdet_clr det pchbb VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ outdrives six detector PMOS below threshold
+xsae1_r detb PCHB VDD VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsae_clr SAE pchbb VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * estimated wire
 cw_rblr RBLR VSS 8f

@@ -16,10 +16,12 @@ namespace eval trim {
     variable codes 8
 
     # a 500 ns read cycle at ss_cold leaves 160 ns from RWL to SAE by the plan's budget (500 less 40, 120,
-    # 30 and 150 ns); a die that needs a later code than the last within it is rejected, and the replica
-    # bench checks last_code against its own times at ss_cold
+    # 30 and 150 ns), which codes 0 to 5 meet (replica bench). Code 6 takes 182 ns there and code 7 242 ns,
+    # so both serve slower clocks only. A nominal die at every corner needs code 6, since the weakest of
+    # 256 cells takes 164 ns at ss_cold to reach the capture flop, so only a die that needs code 7 is
+    # rejected.
     variable cycle_sae_ns 160
-    variable last_code 5
+    variable last_code 6
 
     # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
     # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the
@@ -38,6 +40,10 @@ namespace eval trim {
     variable wordline_at 50e-9
     variable wordline_off 450e-9
     variable stop_at 460e-9
+
+    # the search runs at 27 C and 0.5 V, where code 7 on an ss die ends its read within 80 ns of RWL, so
+    # its reads stop at 200 ns, which halves their cost; a read at a corner keeps the whole window
+    variable search_window {190e-9 200e-9}
 
     # margins are read to 1 mV, which reltol 1e-3 keeps at a third of the run time; delays move by up to
     # 4% at 1e-3, so the replica bench asks for 1e-4; at the default abstol and vntol one mismatch sample
@@ -122,7 +128,7 @@ proc trim::choose {margins limit_mv {last {}}} {
         error "rejected: only code $first reaches $limit_mv mV, which leaves no code of guard"
     }
     if {$first >= $last || ($first < 0 && $last < $codes - 1 && [llength $margins] >= $last)} {
-        error "rejected: no code below $last reaches $limit_mv mV, and code $last is the last whose read fits the cycle"
+        error "rejected: no code below $last reaches $limit_mv mV, and code $last is the last that a die may use"
     }
     if {$first >= 0} {
         return [expr {$first + 1}]
@@ -429,9 +435,9 @@ proc trim::pwl {points} {
 }
 
 # one deck for every use, one transient for each code asked for; the sense trip point sweep runs after
-# the reads when asked for, and weak, the sizes {w l} of a read stack in um, puts that stack in place of
-# the stored 1's
-proc trim::deck {header netlist vdd codes sweep {weak {}}} {
+# the reads when asked for, weak, the sizes {w l} of a read stack in um, puts that stack in place of
+# the stored 1's, and window {wordline_off stop_at} shortens the reads
+proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
     variable reltol
     variable column
     variable reset_on
@@ -444,6 +450,11 @@ proc trim::deck {header netlist vdd codes sweep {weak {}}} {
     variable max_step
     variable other_columns
 
+    set read_off $wordline_off
+    set read_stop $stop_at
+    if {[llength $window]} {
+        lassign [trim::check_window $window] read_off read_stop
+    }
     set map [trim::column_map $header $netlist]
     set rbl [dict get $map rbl]
     set sense [dict get $map sense]
@@ -453,7 +464,7 @@ proc trim::deck {header netlist vdd codes sweep {weak {}}} {
         [expr {$reset_off + $edge}] "{vdd}"]
     set pchb [list 0 0 $release_at 0 [expr {$release_at + $edge}] "{vdd}"]
     set rwl [list 0 0 $wordline_at 0 [expr {$wordline_at + $edge}] "{vdd}" \
-        $wordline_off "{vdd}" [expr {$wordline_off + $edge}] 0]
+        $read_off "{vdd}" [expr {$read_off + $edge}] 0]
 
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
@@ -528,7 +539,7 @@ proc trim::deck {header netlist vdd codes sweep {weak {}}} {
         for {set bit 0} {$bit < 3} {incr bit} {
             lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
         }
-        lappend lines "tran 0.1n [format %.4g $stop_at] 0 [format %.4g $max_step]" \
+        lappend lines "tran 0.1n [format %.4g $read_stop] 0 [format %.4g $max_step]" \
             "wrdata read$code.dat v(xcola.$rbl) v(xcolb.$rbl) v(sae) v(rwl) v(xreplica.rblr) v(qa) v(qb)" \
             "destroy all"
     }
@@ -547,6 +558,16 @@ proc trim::check_code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
         error "trim: code $code is outside 0 to [expr {$codes - 1}]"
     }
+}
+
+proc trim::check_window {window} {
+    variable wordline_at
+    lassign $window off stop
+    if {[llength $window] != 2 || ![spice::is_number $off] || ![spice::is_number $stop]
+            || $off <= $wordline_at || $stop <= $off} {
+        error "trim: a read window is {wordline_off stop_at} after RWL rises at $wordline_at s, not $window"
+    }
+    return [list $off $stop]
 }
 
 # every analysis in the log ran at the temperature asked for
@@ -573,7 +594,7 @@ proc trim::write_file {path text} {
 
 # run the column deck at the header's conditions and read the codes asked for; the trip points vm
 # {vm0 vm1} of an earlier run at the same conditions spare the sweep
-proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}}} {
+proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}} {window {}}} {
     variable codes
     variable wordline_at
     variable wordline_off
@@ -606,7 +627,11 @@ proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}}} {
     } else {
         set deck [file join $dir column_[lindex $asked 0].sp]
     }
-    trim::write_file $deck [trim::deck $header $netlist $vdd $asked $sweep $weak]
+    set read_off $wordline_off
+    if {[llength $window]} {
+        lassign [trim::check_window $window] read_off
+    }
+    trim::write_file $deck [trim::deck $header $netlist $vdd $asked $sweep $weak $window]
     set log [{*}$runner $deck]
 
     trim::check_temperature $log $temp [expr {[llength $asked] + $sweep}]
@@ -628,7 +653,7 @@ proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}}} {
             }
             set rise [wave::cross $record rwl $half rise $wordline_at]
             set read [trim::read_at $record $vdd $vm0 $vm1 $wordline_at]
-            if {[dict get $read sae] > $wordline_off} {
+            if {[dict get $read sae] > $read_off} {
                 error "SAE rose only after the wordline fell at code $code"
             }
             dict set read sae_ns [expr {([dict get $read sae] - $rise) * 1e9}]
@@ -666,6 +691,7 @@ proc trim::search {header netlist dir} {
     variable codes
     variable last_code
     variable weak_stack
+    variable search_window
 
     set header [spice::header_at $header $trim_temp $trim_vdd]
     set run {}
@@ -689,9 +715,9 @@ proc trim::search {header netlist dir} {
             set wanted [list $next]
         }
         if {$run eq ""} {
-            set run [trim::simulate $header $netlist $dir $wanted {} $weak_stack]
+            set run [trim::simulate $header $netlist $dir $wanted {} $weak_stack $search_window]
         } else {
-            set more [trim::simulate $header $netlist $dir $wanted [dict get $run vm] $weak_stack]
+            set more [trim::simulate $header $netlist $dir $wanted [dict get $run vm] $weak_stack $search_window]
             dict set run reads [dict merge [dict get $run reads] [dict get $more reads]]
             dict lappend run decks {*}[dict get $more decks]
         }

@@ -118,15 +118,15 @@ test choose-10 {a wrong capture fails whatever its margin} -body {
     trim::choose {wrong 70 80 90} 60
 } -result 2
 
-test choose-11 {a guard on the last code inside the cycle passes} -body {
+test choose-11 {a guard on the last code that a die may use passes} -body {
     trim::choose {10 20 30 70} 60 4
 } -result 4
 
-test choose-12 {no pass below the last code inside the cycle rejects the die} -body {
+test choose-12 {no pass below the last code that a die may use rejects the die} -body {
     trim::choose {10 20 30 40} 60 4
 } -returnCodes error -match glob -result {rejected: no code below 4 reaches 60 mV*}
 
-test choose-13 {a first pass on the last code inside the cycle rejects the die} -body {
+test choose-13 {a first pass on the last code that a die may use rejects the die} -body {
     trim::choose {10 20 30 40 70} 60 4
 } -returnCodes error -match glob -result {rejected: no code below 4*}
 
@@ -187,6 +187,24 @@ test deck-7 {a weak read stack takes the stored 1's place on column b} -body {
     set ic [lindex [deck_lines $schematic_cells {.ic *} {0.15 0.6}] 0]
     list [deck_lines $schematic_cells {xweak_wl *} {0.15 0.6}] [string match {*v(xcolb.xcell0.qb)={vdd} v(xcolb.xcell0.q)=0 *} $ic]
 } -result {{{xweak_wl xcolb.rbl rwl weak_s 0 sg13_lv_nmos w=0.15u l=0.6u ad=0.051p as=0.051p pd=0.98u ps=0.98u mm_ok=0}} 1}
+
+test deck-8 {a read window ends the wordline and the transient early} -body {
+    set deck [split [trim::deck $header $schematic_cells 0.5 {0} 0 {} {190e-9 200e-9}] \n]
+    list [llength [lsearch -all -glob $deck {tran 0.1n 2e-07 0 *}]] \
+        [llength [lsearch -all -glob $deck {vrwl rwl_src 0 pwl(* 1.9e-07 {vdd} 1.92e-07 0)}]]
+} -result {1 1}
+
+test deck-9 {without a window the read keeps the whole record} -body {
+    llength [deck_lines $schematic_cells {tran 0.1n 4.6e-07 0 *}]
+} -result 2
+
+test deck-10 {a window that ends before the wordline rises fails} -body {
+    trim::deck $header $schematic_cells 0.5 {0} 0 {} {40e-9 60e-9}
+} -returnCodes error -match glob -result {*read window*}
+
+test deck-11 {a garbled window fails} -body {
+    trim::deck $header $schematic_cells 0.5 {0} 0 {} {190e-9}
+} -returnCodes error -match glob -result {*read window*}
 
 # search against a stand-in simulator: SAE rises 60 ns + 10 ns a code into the run, the stored 1's
 # bitline is then the trip point less the margin that the table gives for the code, and column b's output
@@ -308,33 +326,35 @@ test search-3 {the guard alone is read when the second code of a run passes} -bo
     list [dict get $search code] $stand_in_reads $stand_in_runs
 } -result {2 {0 1 2} 2}
 
-test search-4 {no pass below the last code inside the cycle rejects the die after six codes} -body {
+test search-4 {no pass below the last code that a die may use rejects the die after six codes} -body {
     list [catch {stand_in_search {-80 -41 -12 8 27 41 52 59}} message] $message $stand_in_reads
-} -result {1 {rejected: no code below 5 reaches 60 mV, and code 5 is the last whose read fits the cycle, margins by code -80.0, -41.0, -12.0, 8.0, 27.0, 41.0 mV} {0 1 2 3 4 5}}
+} -result {1 {rejected: no code below 6 reaches 60 mV, and code 6 is the last that a die may use, margins by code -80.0, -41.0, -12.0, 8.0, 27.0, 41.0 mV} {0 1 2 3 4 5}}
 
-test search-5 {a first pass at the last code inside the cycle leaves its guard outside} -body {
-    list [catch {stand_in_search {-80 -41 -12 8 27 61 90 99}} message] $message $stand_in_reads
-} -match glob -result {1 {rejected: no code below 5 reaches*} {0 1 2 3 4 5}}
+test search-5 {a die that would first pass at the last code is rejected without reading it} -body {
+    list [catch {stand_in_search {-80 -41 -12 8 27 41 61 90}} message] $message $stand_in_reads
+} -match glob -result {1 {rejected: no code below 6 reaches*} {0 1 2 3 4 5}}
 
-test search-16 {a first pass just below the last code inside the cycle takes it as its guard} -body {
-    set search [stand_in_search {-80 -41 -12 8 61 80 90 99}]
+test search-16 {a first pass just below the last code that a die may use takes it as its guard} -body {
+    set search [stand_in_search {-80 -41 -12 8 27 61 90 99}]
     list [dict get $search code] $stand_in_reads
-} -result {5 {0 1 2 3 4 5}}
+} -result {6 {0 1 2 3 4 5 6}}
 
 test search-11 {with every code inside the cycle, no passing code rejects the die after all eight} -setup {
+    set saved_last $trim::last_code
     set trim::last_code 7
 } -body {
     list [catch {stand_in_search {-80 -41 -12 8 27 41 52 59}} message] $message $stand_in_reads
 } -cleanup {
-    set trim::last_code 5
+    set trim::last_code $saved_last
 } -match glob -result {1 {rejected: no code reaches 60 mV (best 59.0 mV), margins by code -80.0, -41.0, *, 59.0 mV} {0 1 2 3 4 5 6 7}}
 
 test search-12 {with every code inside the cycle, only code 7 passing rejects the die} -setup {
+    set saved_last $trim::last_code
     set trim::last_code 7
 } -body {
     stand_in_search {-80 -41 -12 8 27 41 52 61}
 } -cleanup {
-    set trim::last_code 5
+    set trim::last_code $saved_last
 } -returnCodes error -match glob -result {rejected: only code 7 reaches 60 mV*}
 
 test search-13 {a read that captures the wrong word fails its code whatever its margin} -body {
@@ -376,6 +396,20 @@ test search-15 {the search reads the weak stack as its stored 1} -body {
     stand_in_search {223 224 225 226 226 226 226 226}
     llength [lsearch -all -glob [split [lindex $stand_in_decks 0] \n] "xweak_wl xcolb.rbl rwl weak_s 0 sg13_lv_nmos w=0.3u l=0.18u *"]
 } -result 1
+
+test search-17 {the search reads within its short window} -body {
+    stand_in_search {223 224 225 226 226 226 226 226}
+    llength [lsearch -all -glob [split [lindex $stand_in_decks 0] \n] {tran 0.1n 2e-07 0 *}]
+} -result 2
+
+test search-18 {a sense-enable after the window's wordline fall fails the code} -setup {
+    set saved_window $trim::search_window
+    set trim::search_window {100e-9 110e-9}
+} -body {
+    stand_in_search {-80 -41 -12 8 27 41 52 59}
+} -cleanup {
+    set trim::search_window $saved_window
+} -returnCodes error -match glob -result {*read at code 5 failed: SAE rose only after the wordline fell*}
 
 # analysis temperature shown in a log
 
