@@ -10,8 +10,9 @@ namespace eval macro {
     variable power_up 1e-6
     # reset held through the supply ramp and one clock period after it
     variable reset_release 700e-9
-    # initial qb - q of every cell at power-up (V)
-    variable power_up_skew 0.02
+    # range of the initial difference between the two nodes of a cell at power-up (V), and its seed
+    variable power_up_skew {0.05 0.15}
+    variable power_up_seed 1
     variable source_ohms 2000
     variable supply_ohms 5
     variable bypass 1e-9
@@ -153,6 +154,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     variable edge
     variable reset_release
     variable power_up_skew
+    variable power_up_seed
     validate $operations
     if {![dict exists $hold $corner]} {
         error "macro: no hold time for corner $corner"
@@ -199,21 +201,27 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     set text [list "* flusram macro, $cycles cycles at $corner, trim code $code" \
         [string trim $header] \
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
-        "* at the default abstol and vntol the solver stops where all four address latches flip together" \
-        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 klu" \
+        "* at the default abstol and vntol the solver stops where all four address latches flip together, and at" \
+        "* the default trtol where the step first grows after the supply ramp" \
+        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 trtol=1 klu" \
         ".include $netlist"]
     if {![netlist $netlist]} {
         lappend text ".include cells/flusram_column.spice"
     }
     lappend text ".include cells/flusram.spice" ""
 
-    # a matched array ramps up at its metastable point, where the solver stops once many cells resolve
-    # together; each cell starts with qb 20 mV above q, as mismatch would tip it in silicon
+    # a matched array ramps up at its metastable point, and the solver stops where 256 equal cells resolve
+    # at once; each cell starts tipped one way or the other by 50 to 150 mV from a fixed seed, as mismatch
+    # tips it in silicon, so the cells settle early in the ramp and at different times
     if {![llength $supply]} {
+        expr {srand($power_up_seed)}
         set states {}
         for {set row 0} {$row < 16} {incr row} {
             for {set column 0} {$column < 16} {incr column} {
-                lappend states "v([cell_node $column $row q])=0" "v([cell_node $column $row qb])=$power_up_skew"
+                set skew [format %.3f [expr {[lindex $power_up_skew 0] + rand() * ([lindex $power_up_skew 1] - [lindex $power_up_skew 0])}]]
+                set high [expr {rand() < 0.5 ? "q" : "qb"}]
+                set low [expr {$high eq "q" ? "qb" : "q"}]
+                lappend states "v([cell_node $column $row $high])=$skew" "v([cell_node $column $row $low])=0"
             }
         }
         lappend text ".ic [join $states]" ""
