@@ -127,8 +127,9 @@ in the same way by a reviewer who had no part in the revision.
      - Custom input latches and predecode, address latches that open once WWLEN and RWLEN are low at their far
        ends, and the kit row path budgeted at 120 ns each way. Built. At ss_cold a write drops WE 352 ns after
        CLK and the next select and data settle by 398 ns, and the march there finished every write. A read that
-       follows a read is still refused at ss_cold, because SAE falls only 744 ns after CLK (note on
-       sense-enable recovery).
+       follows a read is accepted at ss_cold, since SAE now falls 407.5 ns after CLK at code 5 (note on
+       sense-enable recovery). At code 6 RBLR is not restored in time for it (note on the replica bitline
+       restore between reads).
      - periphery bench at every corner (clk_we_low_ns, write_cycle_ns, read_cycle_ns, read_recovery_ns, no row);
        march at ss_cold (pending, runs/march-ss_cold.rst)
    * - R8

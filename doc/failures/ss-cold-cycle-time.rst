@@ -44,6 +44,12 @@ and the data latches wait for WE as well.
    * - Enable to wordline rising, kit row gate and driver
      - 120
      - 86 (RWL), 91 (WWL)
+   * - RWL rising to SAE rising, replica at code 5
+     - 100
+     - 144
+   * - SAE rising to RWLEN low
+     - 30
+     - 26
    * - WWL rising to WWLEN falling, write timer
      - 60
      - 102
@@ -53,12 +59,9 @@ and the data latches wait for WE as well.
    * - WWL low to WE low
      - 20
      - 59
-   * - SAE rising to RWLEN low
-     - 30
-     - 33
    * - Address latches open to the next select settled
      - 150
-     - 92
+     - 80 to 94
    * - CLK rising to RWL (clk_rwl_ns)
      - 160
      - 119.0
@@ -67,24 +70,37 @@ and the data latches wait for WE as well.
      - 137.8
    * - Write: CLK rising to WE low (clk_we_low_ns)
      - 410
-     - 351.6
+     - 351.5
    * - Write: CLK rising to the next select and data settled (write_cycle_ns)
      - 420
-     - 398.0
+     - 397.9
    * - Read: CLK rising to the next select settled (read_cycle_ns)
      - 440
-     - 456.4
+     - 407.9
+   * - Read: CLK rising to SAE low (read_recovery_ns)
+     - 500
+     - 407.5
 
 Edges are taken at half the supply, and a select counts as settled at nine tenths of it. The totals come from
-`signoff sim signoff/flusram.toml periphery --corner ss_cold` on the control and decoder of commit 1040843, and
-the single paths from the same deck with every node saved. The write timer is kept longer than its budget line,
-since it gives the cell 3.9 times its flip time with the wordline high, and the write still ends within its
-total.
+the periphery bench at ss_cold on the schematics of the control, the decoder and the re-sized replica
+(commit 7bd2ec4), and the single paths from a copy of the same deck that saved the internal nodes, as the worst
+of the bench's cycles. The write timer is kept longer than its budget line, since it gives the cell 3.9 times
+its flip time with the wordline high, and the write still ends within its total. WE falls two custom stages
+after the write row copy, which keeps it high until WWL is down at every corner (1.5 ns after WWL at ff_hot),
+so the line from WWL low to WE low also exceeds its budget while the total fits.
 
 Status
 ------
 
-The write cycle fits at ss_cold, and the whole-macro march there finished every write at 2 MHz. The read misses
-its total by 16 ns because RWL to SAE at code 5 takes 185 ns against a budget of 100 ns, and a read that follows
-a read is refused because SAE of the first is still high at the next rising edge. Both lie in the replica (see
-the note on sense-enable recovery), and the control's own share of the read fits its budget.
+Both cycles fit at ss_cold at code 5. The read misses its RWL-to-SAE line by 44 ns, which lies in the replica,
+but the control and the decoder take less than their lines, so the read still ends within its 440 ns. A read
+that follows a read is accepted, since SAE is now low before the next rising edge (see the note on sense-enable
+recovery).
+
+The read_margin bench at ss_cold, which trims the extracted column, chose code 6 for a nominal ss die, and the
+trim procedure accepts it. A copy of the periphery deck with the trim pins at code 6 gives 188 ns from RWL to
+SAE, 306.9 ns from CLK to SAE and 451.7 ns from CLK to SAE low, and its read cycle (451.3 ns) misses the 440 ns
+total while still ending before the next rising edge. A read that follows a read at code 6 then starts with
+RBLR only partly restored (see the note on the replica bitline restore between reads). Code 6 therefore does
+not complete a read cycle in 500 ns at ss_cold, although the trim procedure accepts it, and this remains open
+in the replica.
