@@ -5,13 +5,11 @@ flusram_cell write margin: static WBL sweep and a write within the clock-high ph
 .csparam supply = {vdd}
 
 * wordline pulse
-* width at VDD/2 that a 200 ns clock-high phase leaves at sf_cold: 200 ns less the 121.7 ns
-* CLK-to-WWL rise delay plus the 39.8 ns CLK-to-WWL fall delay, taken from the CLK and WWL15
-* edges of "signoff sim signoff/flusram.toml periphery --corner sf_cold"
-.param wwl_width = 118.1n
-* linear ramps with the 10 to 90 percent times of the row's inv_2 in that run (12.3 ns, 21.8 ns)
-.param wwl_rise = 15.4n
-.param wwl_fall = 27.3n
+* the self-timed write holds WWL15 46.5 ns at VDD/2 at sf_cold, with 10 to 90 percent times of 11.2 ns
+* up and 49.4 ns down (periphery bench at sf_cold, schematic control and decoder)
+.param wwl_width = 46.5n
+.param wwl_rise = 14n
+.param wwl_fall = 61.8n
 .param wwl_start = 20n
 .param wwl_fall_start = {wwl_start + wwl_rise/2 + wwl_width - wwl_fall/2}
 
