@@ -13,6 +13,8 @@ namespace eval macro {
     # range of the initial difference between the two nodes of a cell at power-up (V), and its seed
     variable power_up_skew {0.05 0.15}
     variable power_up_seed 1
+    # time after the supply ramp over which the step stays short
+    variable settle 300e-9
     variable source_ohms 2000
     variable supply_ohms 5
     variable bypass 1e-9
@@ -155,6 +157,7 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     variable reset_release
     variable power_up_skew
     variable power_up_seed
+    variable settle
     validate $operations
     if {![dict exists $hold $corner]} {
         error "macro: no hold time for corner $corner"
@@ -201,9 +204,8 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     set text [list "* flusram macro, $cycles cycles at $corner, trim code $code" \
         [string trim $header] \
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
-        "* at the default abstol and vntol the solver stops where all four address latches flip together, and at" \
-        "* the default trtol where the step first grows after the supply ramp" \
-        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 trtol=1 klu" \
+        "* at the default abstol and vntol the solver stops where all four address latches flip together" \
+        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 klu" \
         ".include $netlist"]
     if {![netlist $netlist]} {
         lappend text ".include cells/flusram_column.spice"
@@ -227,12 +229,18 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         lappend text ".ic [join $states]" ""
     }
 
-    # supply with a real ramp through the source impedance
+    # supply with a real ramp through the source impedance; the points 2 ns apart go on while the array
+    # settles after the ramp, because the solver stopped there once the step grew past 3 ns
     if {![llength $supply]} {
-        set supply [list 0 0 200e-9 $vdd]
+        set points [ramp_points [list 0 0 200e-9 $vdd]]
+        for {set time 202e-9} {$time < 200e-9 + $settle} {set time [expr {$time + 2e-9}]} {
+            lappend points $time $vdd
+        }
+    } else {
+        set points [ramp_points $supply]
     }
     # the bypass capacitor stands for the decoupling beside the macro; a bare 5 ohm node stops the solver
-    lappend text "vsupply vdd_src 0 pwl([join [lmap value [ramp_points $supply] {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" \
+    lappend text "vsupply vdd_src 0 pwl([join [lmap value $points {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" \
         "cbypass vdd 0 $bypass" ""
 
     # pins

@@ -58,34 +58,61 @@ proc spice::errors {text} {
 }
 
 proc spice::run {deck} {
-    if {![file isfile $deck]} {
-        error "spice::run: no deck at $deck"
-    }
-    set deck [file normalize $deck]
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    file delete -force $log
+    return [lindex [spice::run_together [list $deck]] 0]
+}
 
-    # ngspice resolves includes and output files from its working folder
+# decks run side by side, one ngspice each; the logs come back in the order of the decks
+proc spice::run_together {decks} {
+    set runs {}
+    foreach deck $decks {
+        if {![file isfile $deck]} {
+            error "spice::run: no deck at $deck"
+        }
+        set deck [file normalize $deck]
+        set log [file rootname $deck].log
+        file delete -force $log
+        lappend runs $deck $log
+    }
+
+    # ngspice resolves includes and output files from its working folder; its console output goes to a
+    # file, since a full pipe would stop it
+    set channels {}
     set here [pwd]
-    cd $folder
     try {
-        set status [catch {exec ngspice -b -o $log $deck 2>@1} output options]
+        foreach {deck log} $runs {
+            cd [file dirname $deck]
+            set console [file rootname $deck].out
+            if {[catch {open |[list ngspice -b -o $log $deck >& $console] w} channel]} {
+                error "spice::run: ngspice could not run on $deck: $channel"
+            }
+            lappend channels $channel
+        }
+    } on error {message} {
+        foreach channel $channels {
+            catch {close $channel}
+        }
+        error $message
     } finally {
         cd $here
     }
 
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set tail [expr {[file isfile $log] ? [join [lrange [split [spice::read_text $log] \n] end-15 end] \n] : $output}]
-            error "spice::run: ngspice exited with status [lindex $code 2] on $deck\n$tail"
-        }
-        if {[lindex $code 0] ne "NONE"} {
-            error "spice::run: ngspice could not run on $deck: $output"
+    # close waits for each run and raises its exit status
+    set failures {}
+    foreach channel $channels {deck log} $runs {
+        if {[catch {close $channel} output options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                set tail [expr {[file isfile $log] ? [join [lrange [split [spice::read_text $log] \n] end-15 end] \n] : $output}]
+                lappend failures "spice::run: ngspice exited with status [lindex $code 2] on $deck\n$tail"
+            } elseif {[lindex $code 0] ne "NONE"} {
+                lappend failures "spice::run: ngspice could not run on $deck: $output"
+            }
         }
     }
-    return [spice::read_log $log]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return [lmap {deck log} $runs {spice::read_log $log}]
 }
 
 proc spice::read_log {log} {

@@ -91,6 +91,17 @@ test run-4 {a missing deck fails} -body {
     spice::run [file join $cases no_such.sp]
 } -returnCodes error -match glob -result {*no deck*}
 
+test run-5 {decks run side by side and their logs come back in order} -constraints ngspice -body {
+    set first [scratch_deck divider.sp]
+    set second [file join [file dirname $first] second.sp]
+    file copy -force $first $second
+    lmap log [spice::run_together [list $first $second]] {dict get [spice::values $log vmid] vmid}
+} -result {0.75 0.75}
+
+test run-6 {one failing deck fails the runs together} -constraints ngspice -body {
+    spice::run_together [list [scratch_deck divider.sp] [scratch_deck broken.sp]]
+} -returnCodes error -match glob -result {*unknown subckt*}
+
 # header
 
 set header [join {
