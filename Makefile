@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/flusram.toml
 
-.PHONY: all test march signoff devices population crossings picture clean
+.PHONY: all test march logic synth signoff devices population crossings picture clean
 
 all: test
 
@@ -13,6 +13,19 @@ test:
 march:
 	$(SIGNOFF) sim $(CONFIG) march --corner tt --out build/march
 	grep -h "read row\|bits_ok\|trim search" build/march/spec/march/tt/command.log
+
+# control RTL inside the model in Icarus: seeded traffic at tt and ss_cold timing, and the reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt -j 1 --out build/logic
+	cat build/logic/spec/logic/tt/command.log
+
+# the control RTL through Yosys; the 22 input latches must be its only latches, the cycle state its
+# only flops
+synth:
+	mkdir -p build/synth
+	yosys -q -p "read_slang rtl/flusram_ctrl.sv; synth -top flusram_ctrl; \
+		select -assert-count 22 t:\$$_DLATCH*; select -assert-count 2 t:\$$_DFF*; tee -o build/synth/stat.txt stat"
+	cat build/synth/stat.txt
 
 # every locked row at every corner
 signoff:

@@ -1,0 +1,62 @@
+package require Tcl 8.6
+
+namespace eval icarus {
+    namespace export compile run result
+}
+
+proc icarus::compile {image sources} {
+    foreach source $sources {
+        if {![file isfile $source]} {
+            error "icarus::compile: no source at $source"
+        }
+    }
+    file delete -force $image
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
+        error "icarus::compile: $output"
+    }
+    if {![file isfile $image]} {
+        error "icarus::compile: iverilog wrote no image at $image"
+    }
+    return $output
+}
+
+proc icarus::run {image args} {
+    if {![file isfile $image]} {
+        error "icarus::run: no image at $image"
+    }
+    if {[catch {exec vvp -n $image {*}$args 2>@1} output]} {
+        error "icarus::run: $output"
+    }
+
+    # vvp reports some run-time faults and carries on with exit status 0
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(VVP ERROR|FATAL|ERROR|Error)\M} $line]} {
+            error "icarus::run: $line"
+        }
+    }
+    if {![regexp {\$finish called} $output]} {
+        error "icarus::run: the testbench stopped without \$finish"
+    }
+    return $output
+}
+
+# the count of a line "result NAME N", which must appear exactly once
+proc icarus::result {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^result [string map {. \\.} $name](\\s.*)?$" $line -> value]} {
+            lappend values [string trim $value]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "icarus::result: no result $name"
+    }
+    if {[llength $values] > 1} {
+        error "icarus::result: result $name appears [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[0-9]+$} $value]} {
+        error "icarus::result: result $name is not a count: '$value'"
+    }
+    return [scan $value %d]
+}

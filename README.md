@@ -10,7 +10,9 @@ checkerboard march of the whole macro.
 The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is drawn by
 layout/flusram_column.py from the kit's device generators (doc/column_layout.png) and is judged on its own
 extraction in signoff/flusram_column.toml, but the macro benches still simulate its schematic, the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
-SystemVerilog model, the control logic's RTL and its flow are not built yet (see signoff/pending).
+model's comparison with the transistors and the control logic's flow are not built yet (see signoff/pending). The
+control logic's RTL (rtl/flusram_ctrl.sv) and the SystemVerilog model of the macro (model/flusram.sv) are
+described in doc/model.rst.
 
 ```
            A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
@@ -30,7 +32,8 @@ SystemVerilog model, the control logic's RTL and its flow are not built yet (see
 ## Results
 
 Every figure below comes from the schematic netlists in cells/ (flusram.spice with its blocks), simulated in
-ngspice 45 with the kit's corner models. None comes from an extracted layout or from a model. The column rows of
+ngspice 45 with the kit's corner models, except logic_bench and logic_reset, which come from the model with the
+control RTL in Icarus. None comes from an extracted layout. The column rows of
 the specification ask for an extracted column; until it is drawn they are simulated on the schematic. Each die
 uses the trim code that the search chose on it at 27 C and 0.5 V. A row marked as the project's own is not in the
 specification.
@@ -57,7 +60,9 @@ or the column configuration's own runs.
 | replica_step_min (own) | at least 1.3 | 1.303 / 1.326 | tt / ss_cold | met | single runs |
 | replica_step_max (own) | at most 1.6 | 1.309 / 1.403 | tt / ss_cold | met | single runs |
 | late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 279.3 ns | ss_cold | missed, pending | CI b5ea464 |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | | pending | |
+| logic_bench | at most 0 | 0 failures in 29,267 checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | single run |
+| logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | single run |
+| model_agreement, flow_* | | not built | | pending | |
 | column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.5 / 200.4 / 244.9 / 224.4 / 206.6 mV, extracted column | tt / ss_cold / ff_hot / sf_cold / fs_hot | open: the replica beside it is not drawn | single runs |
 | column DRC and LVS | zero errors, match | no violation; 167 devices and 40 ports match; 394.1 um2, 105.8 fF of wiring | | met | signoff run of flusram_column.toml in a clean clone of 76d2148 |
 
@@ -100,6 +105,7 @@ On a machine with the tools below and the kit under PDK_ROOT:
     make march      # the whole macro writes and reads a checkerboard at tt and prints what it read
     make test       # tcltest suite of the measurement and trim scripts
     make layout     # build/gds/flusram_column.gds, the drawn column
+    make logic      # the control RTL inside the model in Icarus: seeded traffic and the reset test
 
 `make signoff` runs `signoff run signoff/flusram.toml`, every row at every corner, and `.ci/run` is the
 continuous-integration job (packages, tests, every configuration in signoff/, the pending list and the wall
@@ -116,6 +122,8 @@ time). `make devices` writes the device facts of doc/devices.rst.
 | KLayout with the kit's PCells, Magic and netgen | the column layout, its DRC, LVS and extraction (through signoff) |
 | signoff | the project's sign-off, on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | gnuplot | the plot of `make devices` only, not used in CI |
+| Icarus Verilog 13 (iverilog, vvp) | the model and the control RTL in the logic bench |
+| Yosys with read_slang | `make synth`, the control RTL's synthesis check, not used in CI |
 
 ## Benches
 
@@ -135,6 +143,7 @@ machine, each on one thread with other work beside it, so they are upper figures
 | standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 2.2 min (20 ns step) |
 | replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | about 1.5 min |
 | periphery | deck: control and decoder alone | none (design bench) | 0 | |
+| logic | command: control RTL inside the model in Icarus, seeded traffic at tt and ss_cold timing and the reset test | logic_bench, logic_reset | 1 | 4 s |
 
 The last whole CI run that ended took 80 minutes (4829 s) on eight cores, against an aim of 30 minutes. The marches
 cost the most. A 20 ns step brought the tt march to 14 minutes of CPU on the previous replica and column, but it
@@ -148,4 +157,5 @@ initial conditions, and the trim search stops at the first passing code, which r
 
 - doc/design_review.rst: the cases found in the plan, their fixes and the run that covers each
 - doc/devices.rst: sg13_lv device facts at 0.5 V, which the sizes cite
+- doc/model.rst: the control RTL, the macro model, its parameters and the logic bench
 - doc/failures/: each design failure met so far, with its cause and fix
