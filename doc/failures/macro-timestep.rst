@@ -4,60 +4,50 @@ Whole-macro transient stopped by the solver
 What failed
 -----------
 
-The first whole-macro marches at tt stopped with "timestep too small, trouble with node vdd" before the last
-cycle, so no read after that point was measured. The stop came during the supply ramp, or at the moment the
-input latches opened and all four address bits inside flipped from 1111 to 0000, after a cycle on row 15.
+The whole-macro decks stopped with "timestep too small, trouble with node vdd" and gave no figure. The first
+marches at tt stopped during the supply ramp, or where all four address bits inside flipped together after a
+cycle on row 15. With the kit-cell control the march at sf_cold stopped at 19.1 us with a 5 ns step, at 224 ns
+with a 20 ns step and no chgtol, and at 9.37 us with chgtol 1e-15.
 
-The march at sf_cold still stops in the same way. In the CI run on a clean clone it stopped at 19.1 us with a
-5 ns step. With a 20 ns step and no chgtol it stopped at 224 ns, just after the supply ramp. With a 20 ns step
-and chgtol 1e-15 it ran past the ramp and stopped at 9.37 us, during the march's writes. A deck of the same
-march cut at 11 us ran to its end with a 10 ns step, but the whole march with a 10 ns step and the resized
-replica stopped at 7.63 us. Each of these runs used the kit-cell control and row decoder.
+With the custom control every macro deck at tt stopped just after the supply ramp, at 202.6 ns, and the march at
+sf_cold at 232 ns. The march at ss_cold ran past the ramp and stopped at 10.28 us, at the rise of SAE in the read
+of row 2.
 
 Cause
 -----
 
-The supply node joins every device of the macro. At the default abstol (1 pA) and vntol (1 uV) Newton could
-not close the current sum at that node while some hundred kit-cell nodes switched at once, and the step was
-cut below its minimum. A smaller supply resistance, rshunt, gmin, itl4 and trapezoidal integration each left
-the stop in place. A bare 5 ohm supply node also stopped the solver during the ramp. The cause of the sf_cold
-stop is not known yet. A first set of runs on a deck that ends at 2 us showed that chgtol 1e-15 or a 5 ns step
-carries the deck past the ramp, and that gmin 1e-10 and trapezoidal integration do not.
+There were two causes.
+
+The supply node joins every device of the macro. At the default abstol (1 pA) and vntol (1 uV) Newton could not
+close the current sum at that node while a hundred nodes switched at once. reltol 1e-3, abstol 100 pA, vntol
+10 uV and chgtol 1e-15 remove that stop, with a 1 nF bypass capacitor behind the 5 ohm supply resistance.
+
+The second cause was the power-up of the array. A matched cell has no preferred state, so all 256 cells rose
+with the supply at their metastable point and resolved at the same moment near the end of the ramp. A deck cut
+at 210 ns with every node saved showed every cell's two nodes moving apart at the stop. Giving each cell the
+same 20 mV tip made them resolve together just the same (stop at 202.6 ns). With each cell tipped one way or the
+other by 50 to 150 mV the cells resolve early in the ramp, but the deck still stopped at 205 ns, where the step
+first grew past 3 ns while the high nodes of the cells were still following the supply up. The kit-cell control
+had hidden this, since it kept other nodes moving at that time.
+
+These did not help on the cut deck at tt: rshunt 1e12 (moved the stop to 227 ns), gmin 1e-10, backward Euler
+(maxord 1), the Sparse solver instead of KLU, the supply source directly on the macro's supply node, reltol
+3e-3. trtol 1 in place of the default 7 ran the deck through and carried all five marches to their ends, but
+it cost about 40% more Newton iterations over a whole deck.
 
 Fix
 ---
 
-The macro decks run with reltol 1e-3, abstol 100 pA, vntol 10 uV and chgtol 1e-15, and a 1 nF bypass capacitor
-stands beside the macro behind the 5 ohm supply resistance. With these the march at tt runs to its end.
+- The solver options above, a 20 ns largest step and itl4 100.
+- Every cell starts the ramp tipped by 50 to 150 mV, to q or to qb, from a fixed seed, as mismatch tips it in
+  silicon (scripts/macro.tcl, power_up_skew and power_up_seed).
+- The supply ramp is written as points 2 ns apart, and the points go on for 300 ns after the ramp ends, so the
+  step stays short while the array settles (settle in scripts/macro.tcl). Each point is a breakpoint.
 
-The largest step was raised to 20 ns, and the supply ramp is written as points 2 ns apart, since each point
-is a breakpoint that keeps the step short where the whole array powers up. On the four-cycle access deck at tt
-this cut the run from 170 s to 98 s with CLK to Q within 0.2%, and with the previous replica and column the
-march at tt ran to its end in 14 minutes of CPU instead of about 55 (that run without chgtol). With the present
-replica and column the tt march of a CI run on a clean clone stopped at 9.08 us with the 20 ns step, and a deck
-of that march cut at 10 us stopped at the same time with itl4 100, at 2.5 us without chgtol, and ran to its end
-with a 5 ns step. The macro decks are back at a 5 ns largest step, which costs the CI time its gain.
+On the four-cycle access deck at tt this ran through with 2143 time points and 6496 Newton iterations, against
+2887 and 9069 with trtol 1. CLK to Q agreed within 0.06 ns (33.90 against 33.85 ns on Q0). With trtol 1 and the tipped cells, the march ran
+to its end at every corner and read 512 of 512 bits.
 
-Status
-------
-
-Open. The march at sf_cold gives no figure and stays on the pending list, and the 5 ns step keeps the macro
-decks slow. Backward Euler integration (maxord 1) was still running past 9 us on the cut tt deck when it was
-stopped, so it is untried as a fix.
-
-Stop at the end of the supply ramp at tt
-----------------------------------------
-
-With the custom control, the macro decks at tt stop at 205.457 ns with "timestep too small, trouble with node
-vdd", at any largest step from 4 to 6 ns. The march, access and active benches at tt (trim code 5) give no figure.
-The control turns the precharge on earlier in the ramp than the kit-cell control did, and the replica then starts
-to drop SAE at 205 ns, just after the ramp ends and while the 256 cells are still resolving from power-up. The
-stop follows the fall of SAE. A copy of the access deck cut at 400 ns runs through when that fall moves: with the
-replica's detector pull-up doubled (SAE at half the supply at 208 ns), at trim code 0 (196 ns) or with the
-kit-cell control (241 ns). It also runs through with rshunt 1e12 added to the solver options. Disconnecting the
-control from SAE, gmin 1e-11, or a direct reset pull-down on PCHB each left the stop in place. The march at
-ss_cold with the same control passed the ramp and ran to its end.
-
-Not fixed. The decks keep the solver options above. A faster release of SAE in the replica, which the read at
-ss_cold needs as well (see the note on sense-enable recovery), let the cut deck run through, but one such run does
-not show that the stop is gone.
+The march runs as two decks side by side, so that its wall time is half. The first half powers up and writes and
+reads the checkerboard, and the second starts from the checkerboard as initial conditions with the supply
+already up, then writes and reads the inverse.
