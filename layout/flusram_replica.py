@@ -5,20 +5,24 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (CELL, GATE_Q, GATE_WL, RBL, RWL_PAD, STRAP, Frame, Mos, Row, box, label, layer, layout, m2,
-                     m3, poly_contact, read_stack, row_base, square, start, tap, um)
+                     m3, poly_contact, read_stack, row_base, square, start, tap, um, via)
 
 top = start("flusram_replica")
 
-# sizes of cells/flusram_replica.spice, in um (precharge and second SAE PMOS drawn in fingers)
+# sizes of cells/flusram_replica.spice in um: (w, l) or (w, l, fingers), w the total of all fingers
 STACKS = 16
 PRECHARGE = (12, 0.3, 8)
-CAPS = [7.06, 8.31, 9.40, 10.96, 12.65, 14.76, 17.05]
-SWITCHES = [0.5, 0.5, 1, 1, 1.5, 2, 3]
+CAPS = [6.41, 7.51, 8.67, 10.09, 11.64, 13.42, 15.70]
+SWITCHES = [0.5, 0.6, 0.7, 1, 1.3, 1.8, 2.4]
 SWITCH_L = 0.25
 FOOT_TIE = (0.15, 0.13)
-DETECTOR = {"n": (0.6, 0.25), "p": (1, 0.13)}
-SAE_FIRST = {"n": (1, 0.5), "p": (0.15, 0.3)}
-SAE_SECOND = {"n": (0.6, 0.25), "p": (6, 0.25), "fingers": 4}
+DETECTOR = {"n": (1.8, 0.25, 6), "p": (3, 0.13, 6)}
+SAE_FIRST = {"n": (3, 0.35, 3), "p": (0.15, 0.3, 1)}
+SAE_SECOND = {"n": (0.6, 0.25, 1), "p": (14, 0.25, 10)}
+PCHB_INVERTER = {"n": (0.3, 0.3, 1), "p": (0.5, 0.3, 1)}
+DET_CLEAR = (0.5, 0.25, 1)
+DETB_RESTORE = (2, 0.3, 2)
+SAE_CLEAR = (2, 0.25, 2)
 
 # thermometer decode: output, kit cell, inputs by pin
 DECODE = {
@@ -259,83 +263,152 @@ def loads(height):
     return row, right, drop_y
 
 
-# precharge, detector and SAE driver
+# precharge, detector, SAE driver and its clear path
+
+def bridge(row, device):
+    """a device's fingers joined by a poly bar on the row's middle side"""
+    if len(device.polys) < 2:
+        return
+    level = device.edge + 0.2 if device.rail == 0 else device.edge - 0.2
+    for finger in device.polys:
+        row.poly(finger[0] + 0.065, device.edge, finger[0] + 0.065, level)
+    row.poly(device.polys[0][0] + 0.065, level, device.polys[-1][0] + 0.065, level)
+
+
+def ties(row, device):
+    for index in range(0, len(device.contacts), 2):
+        row.tie(device, index)
+
+
+def drains(row, devices, y):
+    """every drain of the devices out of its band to one M1 line at y"""
+    points = []
+    for device in devices:
+        inside = device.edge - 0.1 if device.rail == 0 else device.edge + 0.1
+        for x in device.contacts[1::2]:
+            row.wire(x, inside, x, y)
+            points.append(x)
+    row.wire(min(points), y, max(points), y)
+    return min(points), max(points)
+
+
+def right_edge(*devices):
+    return max(device.x1 for device in devices)
+
 
 def sense(right):
     row = Row(SENSE_TOP, SENSE_HEIGHT, True, 1.0, 1.5, (STRIP_LEFT, right))
     middle = row.height - 0.6 - 0.75
+    gap = 1.05
 
-    # precharge, fingers joined by a poly bridge on the NMOS side
-    w, l, fingers = PRECHARGE
-    pre = row.mos("pmos", w, l, PRECHARGE_X, ng=fingers)
-    for index in range(0, len(pre.contacts), 2):
-        row.tie(pre, index)
-    drains = pre.contacts[1::2]
-    for x in drains:
+    def device(model, size, x):
+        w, l, fingers = size
+        placed = row.mos(model, w, l, x, ng=fingers)
+        ties(row, placed)
+        bridge(row, placed)
+        return placed
+
+    def inverter(size, x):
+        """gates in line, so that the link and the gate's stem are one strip"""
+        n_w, n_l, n_fingers = size["n"]
+        p_w, p_l, p_fingers = size["p"]
+        n = device("nmos", size["n"], x)
+        shift = gate_offset("nmos", n_w, n_l, n_fingers) - gate_offset("pmos", p_w, p_l, p_fingers)
+        p = device("pmos", size["p"], x + shift)
+        row.link(n, p)
+        return n, p
+
+    # precharge, its PCHB pad also on the M3 line across the row
+    pre = device("pmos", PRECHARGE, PRECHARGE_X)
+    outputs = pre.contacts[1::2]
+    for x in outputs:
         row.pin(x, middle)
-    box("Metal2", drains[0] - 0.145, row.y(middle) - 0.1, drains[-1] + 0.145, row.y(middle) + 0.1)
-    square("Via2", drains[0], row.y(middle), 0.19)
-    bridge = pre.edge - 0.2
-    for finger in pre.polys:
-        row.poly(finger[0] + 0.065, pre.edge, finger[0] + 0.065, bridge)
+    box("Metal2", outputs[0] - 0.145, row.y(middle) - 0.1, outputs[-1] + 0.145, row.y(middle) + 0.1)
+    square("Via2", outputs[0], row.y(middle), 0.19)
     pchb = pre.x0 - 0.35
-    row.poly(pchb, bridge, pre.polys[-1][0] + 0.065, bridge)
-    row.box("GatPoly", pchb - 0.15, row.gu - 0.15, pchb + 0.15, bridge + 0.065)
+    level = pre.edge - 0.2
+    row.box("GatPoly", pchb - 0.15, row.gu - 0.15, pchb + 0.15, level + 0.065)
+    row.poly(pchb, level, pre.polys[0][0] + 0.065, level)
     poly_contact(pchb, row.y(row.gu))
     row.pin(pchb, row.gu, "wide")
     m2(pchb, row.y(row.gu) - 0.215, row.y(row.gu) + 0.215)
+    via(2, pchb, row.y(row.gu))
     label("Metal2", "PCHB", pchb, row.y(row.gu))
 
-    def inverter(n_size, p_size, x, fingers=1):
-        """gates in line, so that the link and the gate's stem are one strip"""
-        n = row.mos("nmos", *n_size, x)
-        p = row.mos("pmos", *p_size, x + gate_offset("nmos", *n_size) - gate_offset("pmos", *p_size, fingers),
-                    ng=fingers)
-        row.tie(n, 0)
-        for index in range(0, len(p.contacts), 2):
-            row.tie(p, index)
-        row.link(n, p)
-        row.drain(n, 1, p, 1, row.gm)
-        return n, p
-
     # detector, its gate on RBLR
-    det_x = pre.x1 + 1.05
-    det_n, det_p = inverter(DETECTOR["n"], DETECTOR["p"], det_x)
+    det_x = right_edge(pre) + gap
+    det_n, det_p = inverter(DETECTOR, det_x)
     gate = det_x - 0.45
     row.gate(det_n, gate, row.gl)
     row.pin(gate, row.gl, "wide")
     m2(gate, row.y(row.gl), row.y(middle))
     square("Via2", gate, row.y(middle), 0.19)
+    drains(row, [det_n, det_p], row.gm)
 
-    # two-stage SAE driver
-    first_x = det_n.contacts[1] + 1.1
-    first_n, first_p = inverter(SAE_FIRST["n"], SAE_FIRST["p"], first_x)
+    # det cleared while the precharge is on
+    det_clear = device("nmos", DET_CLEAR, right_edge(det_n, det_p) + gap)
+    row.gate(det_clear, det_clear.x0 - 0.45, row.gl)
+    row.stack(det_clear.x0 - 0.45, row.gl, [1, 2], "wide")
+    pchbb_from = det_clear.x0 - 0.45
+    drains(row, [det_clear], row.gm)
+
+    # first SAE stage on det
+    first_x = right_edge(det_clear) + gap
+    first_n, first_p = inverter(SAE_FIRST, first_x)
     row.gate(first_n, first_x - 0.45, row.gm)
     row.wire(det_n.contacts[1], row.gm, first_x - 0.45, row.gm)
+    drains(row, [first_n, first_p], row.gm)
 
-    second_x = first_n.contacts[1] + 1.1
-    second_n, second_p = inverter(SAE_SECOND["n"], SAE_SECOND["p"], second_x, SAE_SECOND["fingers"])
+    # detb restored while the precharge is on
+    restore = device("pmos", DETB_RESTORE, right_edge(first_n, first_p) + gap)
+    row.gate(restore, restore.x0 - 0.45, row.gu)
+    row.stack(restore.x0 - 0.45, row.gu, [1, 2], "wide")
+    drains(row, [restore], row.gm)
+
+    # second SAE stage on detb, its PMOS drains strapped in M2 under the label
+    second_x = right_edge(restore) + gap
+    second_n, second_p = inverter(SAE_SECOND, second_x)
     row.gate(second_n, second_x - 0.45, row.gm)
     row.wire(first_n.contacts[1], row.gm, second_x - 0.45, row.gm)
-    bridge = second_p.edge - 0.2
-    for finger in second_p.polys:
-        row.poly(finger[0] + 0.065, second_p.edge, finger[0] + 0.065, bridge)
-    row.poly(second_p.polys[0][0] + 0.065, bridge, second_p.polys[-1][0] + 0.065, bridge)
+    row.drain(second_n, 1, second_p, 1, row.gm)
     outputs = second_p.contacts[1::2]
     for x in outputs:
         row.pin(x, middle)
     box("Metal2", outputs[0] - 0.145, row.y(middle) - 0.1, outputs[-1] + 0.145, row.y(middle) + 0.1)
     label("Metal2", "SAE", outputs[0], row.y(middle))
+
+    # SAE cleared while the precharge is on
+    sae_clear = device("nmos", SAE_CLEAR, right_edge(second_n, second_p) + gap)
+    row.gate(sae_clear, sae_clear.x0 - 0.45, row.gl)
+    row.stack(sae_clear.x0 - 0.45, row.gl, [1, 2], "wide")
+    row.drain(sae_clear, 1, second_p, len(second_p.contacts) - 2, row.gm)
+
+    # pchbb from PCHB
+    inverse_x = right_edge(sae_clear) + gap
+    inverse_n, inverse_p = inverter(PCHB_INVERTER, inverse_x)
+    row.gate(inverse_p, inverse_x - 0.45, row.gu)
+    row.stack(inverse_x - 0.45, row.gu, [1, 2], "wide")
+    drains(row, [inverse_n, inverse_p], row.gm)
+    row.stack(inverse_n.contacts[1], row.gl, [1, 2])
+    end = right_edge(inverse_n, inverse_p)
     row.finish()
 
-    # RBLR from the stacks and the spine to the precharge and the detector
+    # PCHB and pchbb along the row in M3, RBLR from the stacks and the spine to the precharge and the detector
+    m3(row.y(row.gu), pchb, inverse_x - 0.45)
+    m3(row.y(row.gl), pchbb_from, inverse_n.contacts[1])
     m3(row.y(middle), RBL, gate)
     drop(sum(SPINE) / 2, row.y(middle))
 
     # supplies and ties
-    for x in [5.6, 12.5, second_p.x1 + 0.6]:
+    for x in [5.6] + [x - gap / 2 for x in [det_x, first_x, second_x]] + [end + 0.6]:
         tap("ptap1", x, row.y(0), 0.46)
         tap("ntap1", x, row.y(row.height), 0.52)
+
+    # rails and well on past the loads where the row is the longer
+    if end + 1 > right:
+        for rail in [0, row.height]:
+            row.box("Metal1", right, rail - 0.15, end + 1, rail + 0.15)
+        row.box("NWell", right, row.n_top + 0.31, end + 1, row.height + 0.5)
     return row, middle
 
 
