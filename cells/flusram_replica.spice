@@ -39,7 +39,7 @@ xrd_q15 rs15 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28
 xrd_wl15 RBLR RWLR rs15 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge
-xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u for ss_cold, where it restores 1.3 pF at code 7 between reads
+xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u for ss_cold, where it restores 1.6 pF at code 7 between reads
 
 * trim decode, thermometer t1 to t7
 xor01 t01 TRIM0 TRIM1 VDD VSS sg13g2_or2_1
@@ -52,20 +52,20 @@ xt6 t6 TRIM1 TRIM2 VDD VSS sg13g2_and2_1
 xt7 t7 TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_and3_1
 
 * trimmed load
-* sized on the extracted column so that each code lengthens the whole time from RWLR to SAE 1.308 times
-* at tt; ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge, then gives 1.32
-* to 1.35 and stays under 250 ns at code 7
+* sized on the extracted column and replica so that each code lengthens the whole time from RWLR to SAE
+* 1.302 times at tt; ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge, then
+* gives 1.32 to 1.37, and codes 0 to 5 end within the 160 ns that a 500 ns read cycle leaves there
 * the switch to VSS sits at the cap's foot, where its gate sees the full supply at any RBLR level; an
 * unused cap has its foot tied to RBLR instead, since a floating foot is driven below VSS by the fall of
 * RBLR and turns its switch on backwards
-xc1 RBLR f1 cap_cmim w=6.41u l=6.41u  $ 62.7 fF
-xc2 RBLR f2 cap_cmim w=7.51u l=7.51u  $ 85.8 fF
-xc3 RBLR f3 cap_cmim w=8.67u l=8.67u  $ 114.1 fF
-xc4 RBLR f4 cap_cmim w=10.09u l=10.09u  $ 154.3 fF
-xc5 RBLR f5 cap_cmim w=11.64u l=11.64u  $ 205.1 fF
-xc6 RBLR f6 cap_cmim w=13.42u l=13.42u  $ 272.3 fF
-xc7 RBLR f7 cap_cmim w=15.70u l=15.70u  $ 372.2 fF
-* l=0.25u like the stacks, so that R times C slows with the discharge over corners; about 1 um of width for each 150 fF
+xc1 RBLR f1 cap_cmim w=7.17u l=7.17u  $ 78.3 fF
+xc2 RBLR f2 cap_cmim w=8.19u l=8.19u  $ 102.0 fF
+xc3 RBLR f3 cap_cmim w=9.51u l=9.51u  $ 137.3 fF
+xc4 RBLR f4 cap_cmim w=10.81u l=10.81u  $ 177.1 fF
+xc5 RBLR f5 cap_cmim w=12.57u l=12.57u  $ 239.2 fF
+xc6 RBLR f6 cap_cmim w=14.48u l=14.48u  $ 317.0 fF
+xc7 RBLR f7 cap_cmim w=16.85u l=16.85u  $ 428.8 fF
+* l=0.25u like the stacks, so that R times C slows with the discharge over corners; about 1 um of width for each 175 fF
 xsw1 f1 t1 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw2 f2 t2 VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xsw3 f3 t3 VSS VSS sg13_lv_nmos w=0.7u l=0.25u ad=0.238p as=0.238p pd=2.08u ps=2.08u
@@ -107,13 +107,13 @@ xsae2_p SAE detb VDD VDD sg13_lv_pmos w=14u l=0.25u ad=4.76p as=4.76p pd=28.68u 
 xsae2_n SAE detb VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ small, so it hardly fights the rise
 
 * end of read
-* precharge clears det, detb and SAE directly: RBLR at code 7 takes about 100 ns to pass the trip point
+* precharge clears det, detb and SAE directly: RBLR at code 7 takes about 85 ns to return to half the supply
 * again at ss_cold, and SAE, which holds the control's read flop in reset, must be low before the next edge
-xpchb_p pchbb PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpchb_n pchbb PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpchb_p pchbb PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ l=0.3u near-threshold gate; drives only the two clear gates
+xpchb_n pchbb PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as the PMOS
 xdet_clr det pchbb VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ outdrives six detector PMOS below threshold
-xsae1_r detb PCHB VDD VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsae_clr SAE pchbb VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsae1_r detb PCHB VDD VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ charges the gate of the 14 um output PMOS
+xsae_clr SAE pchbb VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ discharges the capture clocks of 16 columns
 
 * the wire loads of RBLR, RWLR and det come from the extracted layout
 

@@ -164,10 +164,14 @@ class Row:
     def box(self, name, x1, y1, x2, y2):
         box(name, x1, self.y(y1), x2, self.y(y2))
 
-    def mos(self, model, w, l, x, ng=1):
+    def mos(self, model, w, l, x, ng=1, inner=False):
+        """a device at its rail's side of the band, or inner, at the side towards the row's middle"""
         cell = layout.create_cell(model, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
         height = cell.bbox_per_layer(layer["Activ"]).height() / 1000
-        low = 0.5 if model == "nmos" else self.height - 0.6 - height
+        if model == "nmos":
+            low = self.n_top - height if inner else 0.5
+        else:
+            low = self.p_bottom if inner else self.height - 0.6 - height
         device = Mos(model, w, l, x, min(self.y(low), self.y(low + height)), ng=ng)
         device.band = (low, low + height)
         device.edge = low + height if model == "nmos" else low

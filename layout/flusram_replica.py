@@ -12,7 +12,7 @@ top = start("flusram_replica")
 # sizes of cells/flusram_replica.spice in um: (w, l) or (w, l, fingers), w the total of all fingers
 STACKS = 16
 PRECHARGE = (12, 0.3, 8)
-CAPS = [6.41, 7.51, 8.67, 10.09, 11.64, 13.42, 15.70]
+CAPS = [7.17, 8.19, 9.51, 10.81, 12.57, 14.48, 16.85]
 SWITCHES = [0.5, 0.6, 0.7, 1, 1.3, 1.8, 2.4]
 SWITCH_L = 0.25
 FOOT_TIE = (0.15, 0.13)
@@ -55,7 +55,7 @@ STRIP_LEFT = 3.9
 STRIP_VDD, STRIP_VSS = 4.15, 4.84
 TRUNK = {"VSS": 6.45, "VDD": 6.95, "TRIM0": 7.45, "TRIM1": 7.95, "TRIM2": 8.45, "t01": 8.95}
 CAPS_LEFT = 9.9
-SPINE = (CAPS_LEFT - 0.18, CAPS_LEFT + 1.46)
+SPINE = (CAPS_LEFT - 0.28, CAPS_LEFT + 1.36)
 SHELF_GAP = 0.4
 DROP_GAP = 2.5
 BUSES = {"t01": 3.35, "TRIM0": 3.8, "TRIM1": 4.25, "TRIM2": 4.7}
@@ -303,7 +303,7 @@ def sense(right):
 
     def device(model, size, x):
         w, l, fingers = size
-        placed = row.mos(model, w, l, x, ng=fingers)
+        placed = row.mos(model, w, l, x, ng=fingers, inner=True)
         ties(row, placed)
         bridge(row, placed)
         return placed

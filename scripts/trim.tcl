@@ -16,7 +16,7 @@ namespace eval trim {
     variable codes 8
 
     # a 500 ns read cycle at ss_cold leaves 160 ns from RWL to SAE by the plan's budget (500 less 40, 120,
-    # 30 and 150 ns), which codes 0 to 5 meet (replica bench). Code 6 takes 182 ns there and code 7 242 ns,
+    # 30 and 150 ns), which codes 0 to 5 meet (replica bench). Code 6 takes 210 ns there and code 7 276 ns,
     # so both serve slower clocks only. A nominal die at every corner needs code 6, since the weakest of
     # 256 cells takes 164 ns at ss_cold to reach the capture flop, so only a die that needs code 7 is
     # rejected.

@@ -46,5 +46,5 @@ RBLR left the shelf buses. The top plates are chained in TopMetal1 and join a To
 row, and each foot tie sits under its capacitor's TopMetal1 drop, so no Metal3 bus carries RBLR. This took the
 wiring from 56.1 fF to 32.5 fF.
 
-The step is still open. The trim capacitors have to be sized against the extracted base of code 0, and until
-they are, the macro configuration keeps the replica's schematic.
+The trim capacitors were later sized against the extracted base of code 0, and the macro configuration now
+simulates the extracted replica (see Trim steps and the latest code on the extracted replica).
