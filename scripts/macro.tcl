@@ -221,9 +221,9 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         for {set row 0} {$row < 16} {incr row} {
             for {set column 0} {$column < 16} {incr column} {
                 set skew [format %.3f [expr {[lindex $power_up_skew 0] + rand() * ([lindex $power_up_skew 1] - [lindex $power_up_skew 0])}]]
-                set high [expr {rand() < 0.5 ? "q" : "qb"}]
-                set low [expr {$high eq "q" ? "qb" : "q"}]
-                lappend states "v([cell_node $column $row $high])=$skew" "v([cell_node $column $row $low])=0"
+                set tipped [expr {rand() < 0.5 ? "q" : "qb"}]
+                set other [expr {$tipped eq "q" ? "qb" : "q"}]
+                lappend states "v([cell_node $column $row $tipped])=$skew" "v([cell_node $column $row $other])=0"
             }
         }
         lappend text ".ic [join $states]" ""
