@@ -7,17 +7,19 @@ load in steps of about 1.3 times, so that sense-enable follows the real bitline 
 temperature. The code is chosen at 27 C and 0.5 V by the trim procedure in scripts/trim.tcl and confirmed by a
 checkerboard march of the whole macro.
 
-The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is drawn by
-layout/flusram_column.py from the kit's device generators (doc/column_layout.png) and is judged on its own
-extraction in signoff/flusram_column.toml, but the macro benches still simulate its schematic, the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
-model's comparison with the transistors and the control logic's flow are not built yet (see signoff/pending). The
-control logic's RTL (rtl/flusram_ctrl.sv) and the SystemVerilog model of the macro (model/flusram.sv) are
-described in doc/model.rst.
+The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The control (flusram_ctrl) is
+built from custom gates with both devices at l = 0.3 um, and the row decoder (flusram_rowdec) keeps kit cells
+for its per-row select, row gates and wordline drivers. The column and the replica are drawn by
+layout/flusram_column.py and layout/flusram_replica.py from the kit's device generators and standard cells
+(doc/column_layout.png, doc/replica_layout.png), and every macro bench simulates their extraction. The control
+logic's RTL (rtl/flusram_ctrl.sv) and the SystemVerilog model of the macro (model/flusram.sv) are described in
+doc/model.rst. The model's comparison with the transistors, the control logic's flow and the datasheet are not
+built yet (see signoff/pending).
 
 ```
-           A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
+      RSTN A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
                   |                                   |
- CLK ----> flusram_ctrl --RA, WWLEN, RWLEN--> flusram_rowdec --WWL[15:0], RWL[15:0]--+
+ CLK ----> flusram_ctrl --PA, PB, WWLEN, RWLEN--> flusram_rowdec --WWL, RWL[15:0]----+
              ^     |                                |                                |
              |     +--WE, DQ[15:0], PCHB---+        +--RWLR--> flusram_replica       |
              |                             |                        |                |
