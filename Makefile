@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/flusram.toml
 
-.PHONY: all test march logic synth signoff devices population crossings picture clean
+.PHONY: all test march logic flow synth signoff devices population crossings picture clean
 
 all: test
 
@@ -18,6 +18,11 @@ march:
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt -j 1 --out build/logic
 	cat build/logic/spec/logic/tt/command.log
+
+# control RTL through the stock OpenROAD flow, routed, at the clock scaled from ss_cold
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt -j 1 --out build/flow; status=$$?; \
+	cat build/flow/spec/flow/tt/command.log; exit $$status
 
 # the control RTL through Yosys; the 22 input latches must be its only latches, the cycle state its
 # only flops

@@ -250,3 +250,36 @@ the traffic.
 The results come from `signoff sim signoff/flusram.toml logic --corner tt`. The planted fault logic_data_latch
 opens the data latches without waiting for WE and gives 3,836 failures, all at ss_cold timing, where WE is still
 high after the falling edge.
+
+Stock flow
+----------
+
+The control RTL also goes through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk), synthesised with
+read_slang and placed in a die of 115 um by 115 um, which the platform's power straps need. The flow repairs and
+reports the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin of 20 ps.
+The flow bench runs the script and reads the routing, DRC and antenna violations and the worst setup and hold
+slack at each corner from the routed layout and its OpenRCX extraction. DRC is the flow's KLayout deck on one
+thread, without its global density rules, which the chip meets once it is filled.
+
+The kit's Liberty does not reach 0.5 V, so the clock period is the 500 ns cycle scaled from ss_cold to the slow
+Liberty. The bench simulates a kit sg13g2_inv_1 with a fanout of four in ngspice at the slow Liberty's supply and
+temperature, read from its header, and at ss_cold, both with the ss models, and takes the ratio of the mean of
+the rising and falling delays. Its constraints are:
+
+.. list-table:: Constraints of the stock flow (flow/flusram_ctrl.sdc)
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - Clock on CLK
+     - 500 ns times the measured ratio, 50% duty
+   * - Input delay, every input but CLK
+     - a fifth of the period, the self-timed returns too
+   * - Output delay, every output
+     - a fifth of the period
+   * - Timing derate
+     - 0.95 early, 1.05 late
+
+The latches' enables are gated clocks (CLK with WWLENF and RWLENF, and WEF for the data), so the flow builds a
+clock tree behind each gate and times the self-timed returns as clock-gating checks. The figures and the misses
+are in the failure note on the control RTL's slack in the stock flow.

@@ -10,7 +10,7 @@ checkerboard march of the whole macro.
 The macro exists at transistor level as hand-written SPICE subcircuits in cells/. The column is drawn by
 layout/flusram_column.py from the kit's device generators (doc/column_layout.png) and is judged on its own
 extraction in signoff/flusram_column.toml, but the macro benches still simulate its schematic, the control and row decoder are still built from kit cells (the custom control of the plan is not built), and the
-model's comparison with the transistors and the control logic's flow are not built yet (see signoff/pending). The
+model's comparison with the transistors is not built yet (see signoff/pending). The
 control logic's RTL (rtl/flusram_ctrl.sv) and the SystemVerilog model of the macro (model/flusram.sv) are
 described in doc/model.rst.
 
@@ -33,7 +33,8 @@ described in doc/model.rst.
 
 Every figure below comes from the schematic netlists in cells/ (flusram.spice with its blocks), simulated in
 ngspice 45 with the kit's corner models, except logic_bench and logic_reset, which come from the model with the
-control RTL in Icarus. None comes from an extracted layout. The column rows of
+control RTL in Icarus, and the flow rows, which come from the control RTL's routed layout in kit cells. No other
+figure comes from an extracted layout. The column rows of
 the specification ask for an extracted column; until it is drawn they are simulated on the schematic. Each die
 uses the trim code that the search chose on it at 27 C and 0.5 V. A row marked as the project's own is not in the
 specification.
@@ -62,7 +63,10 @@ or the column configuration's own runs.
 | late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 279.3 ns | ss_cold | missed, pending | CI b5ea464 |
 | logic_bench | at most 0 | 0 failures in 29,267 checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | single run |
 | logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | single run |
-| model_agreement, flow_* | | not built | | pending | |
+| model_agreement | at most 15 % | not built | | pending | |
+| flow_violations | at most 0 | 0 (routing 0, DRC 0 with the flow's deck, antenna 0) | no corner | met | single run |
+| flow_slack_slow | at least 0 | -1.416 ns (worst setup; hold -0.013 ns) at a 0.9416 ns clock | no corner (slow Liberty) | missed, pending | single run |
+| flow_slack_fast | at least 0 | -0.419 ns (worst setup; hold 0.101 ns) at a 0.9416 ns clock | no corner (fast Liberty) | missed, pending | single run |
 | column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.5 / 200.4 / 244.9 / 224.4 / 206.6 mV, extracted column | tt / ss_cold / ff_hot / sf_cold / fs_hot | open: the replica beside it is not drawn | single runs |
 | column DRC and LVS | zero errors, match | no violation; 167 devices and 40 ports match; 394.1 um2, 105.8 fF of wiring | | met | signoff run of flusram_column.toml in a clean clone of 76d2148 |
 
@@ -71,6 +75,14 @@ removed from its schematic when it was drawn, so until signoff/flusram.toml take
 benches run the column without wire loads; the extraction gives RBL 9.9 fF, WBL 12.9 fF and WBLB 13.9 fF against
 the 8 fF that was estimated. On the extracted column the search chooses about two codes later than on the
 schematic.
+
+The flow rows judge the control RTL after the stock OpenROAD flow for ihp-sg13g2 with kit cells, timed on the
+flow's OpenRCX extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5% derate. The
+clock is 500 ns scaled by the delay of a kit sg13g2_inv_1 with a fanout of four at the slow Liberty's conditions
+(0.1184 ns) over its delay at ss_cold (62.87 ns), both simulated in ngspice on the kit's transistor netlist, which
+gives 0.9416 ns. The flow's DRC deck leaves out the global density rules, which belong to the chip (15 markers on
+the block alone). The half-period paths from the input latches and the latency of their gated enables miss the
+slack, as the failure note "Control RTL misses its slack in the stock flow" describes.
 
 The replica's steps are judged on the whole time from RWLR rising to SAE rising (3.9 ns at code 0 and 25.7 ns at
 code 7 at tt). Every search reads a stand-in for the weakest of 256 cells as its stored 1, so a nominal die now
@@ -106,6 +118,7 @@ On a machine with the tools below and the kit under PDK_ROOT:
     make test       # tcltest suite of the measurement and trim scripts
     make layout     # build/gds/flusram_column.gds, the drawn column
     make logic      # the control RTL inside the model in Icarus: seeded traffic and the reset test
+    make flow       # the control RTL through the stock OpenROAD flow, routed, with its violations and slack
 
 `make signoff` runs `signoff run signoff/flusram.toml`, every row at every corner, and `.ci/run` is the
 continuous-integration job (packages, tests, every configuration in signoff/, the pending list and the wall
@@ -123,7 +136,8 @@ time). `make devices` writes the device facts of doc/devices.rst.
 | signoff | the project's sign-off, on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | gnuplot | the plot of `make devices` only, not used in CI |
 | Icarus Verilog 13 (iverilog, vvp) | the model and the control RTL in the logic bench |
-| Yosys with read_slang | `make synth`, the control RTL's synthesis check, not used in CI |
+| Yosys with read_slang | `make synth`, the control RTL's synthesis check, and the flow's synthesis |
+| OpenROAD and OpenROAD-flow-scripts under FLOW_HOME (platform ihp-sg13g2) | the control RTL through the stock flow (flow bench), with KLayout for its GDS and DRC |
 
 ## Benches
 
@@ -144,6 +158,7 @@ machine, each on one thread with other work beside it, so they are upper figures
 | replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | about 1.5 min |
 | periphery | deck: control and decoder alone | none (design bench) | 0 | |
 | logic | command: control RTL inside the model in Icarus, seeded traffic at tt and ss_cold timing and the reset test | logic_bench, logic_reset | 1 | 4 s |
+| flow | command: kit inverter at the slow Liberty's conditions and at ss_cold, then the control RTL through the stock OpenROAD flow at the scaled clock, its DRC and its slack at each corner | flow_violations, flow_slack_slow, flow_slack_fast | 1 | about 2 min (76 to 85 s wall on two cores) |
 
 The last whole CI run that ended took 80 minutes (4829 s) on eight cores, against an aim of 30 minutes. The marches
 cost the most. A 20 ns step brought the tt march to 14 minutes of CPU on the previous replica and column, but it
