@@ -154,8 +154,9 @@ in the same way by a reviewer who had no part in the revision.
        retention on a column deck could show only 16 of 256 bits.
      - medium
      - The trim search stops at the first passing code and simulates only it and its guard, the macro decks
-       take a 20 ns largest step, and retention and standby start the whole macro from its written state by
-       initial conditions.
+       take a 20 ns largest step, retention and standby start the whole macro from its written state by
+       initial conditions, the march runs as two decks side by side (the second from the written checkerboard),
+       and .ci/run runs the two configurations at once.
      - .ci/run prints the wall time; the README's bench table gives each bench's runs and CPU time
    * - R11
      - A model compared with a netlist without the control agreed within 15% while understating the macro's

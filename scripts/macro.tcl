@@ -204,8 +204,10 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     set text [list "* flusram macro, $cycles cycles at $corner, trim code $code" \
         [string trim $header] \
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
-        "* at the default abstol and vntol the solver stops where all four address latches flip together" \
-        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 klu" \
+        "* at the default abstol and vntol the solver stops where all four address latches flip together, and at" \
+        "* the default trtol at edges that move many nodes at once (the array settling after the supply ramp, SAE" \
+        "* rising into 16 columns at ss_cold)" \
+        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 trtol=1 klu" \
         ".include $netlist"]
     if {![netlist $netlist]} {
         lappend text ".include cells/flusram_column.spice"
