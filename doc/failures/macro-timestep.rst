@@ -38,15 +38,18 @@ it cost about 40% more Newton iterations over a whole deck.
 Fix
 ---
 
-- The solver options above, a 20 ns largest step and itl4 100.
+- The solver options above, a 20 ns largest step, itl4 100 and trtol 1.
 - Every cell starts the ramp tipped by 50 to 150 mV, to q or to qb, from a fixed seed, as mismatch tips it in
   silicon (scripts/macro.tcl, power_up_skew and power_up_seed).
 - The supply ramp is written as points 2 ns apart, and the points go on for 300 ns after the ramp ends, so the
   step stays short while the array settles (settle in scripts/macro.tcl). Each point is a breakpoint.
 
-On the four-cycle access deck at tt this ran through with 2143 time points and 6496 Newton iterations, against
-2887 and 9069 with trtol 1. CLK to Q agreed within 0.06 ns (33.90 against 33.85 ns on Q0). With trtol 1 and the tipped cells, the march ran
-to its end at every corner and read 512 of 512 bits.
+With the tipped cells and trtol 1 the march ran to its end at every corner and read 512 of 512 bits, and the
+access deck at tt ran through. The settle points alone, at the default trtol, carried the access deck at tt
+(2143 time points and 6496 Newton iterations against 2887 and 9069 with trtol 1, CLK to Q within 0.06 ns) and the
+marches at tt and sf_cold, but the first half of the march at ss_cold then stopped at 12.78 us, at the rise of
+SAE in the read of row 7, and retention at ss_cold and 0 C stopped at 4.31 us, in its second read. trtol 1 stays,
+at the cost of about 40% more iterations.
 
 The march runs as two decks side by side, so that its wall time is half. The first half powers up and writes and
 reads the checkerboard, and the second starts from the checkerboard as initial conditions with the supply
