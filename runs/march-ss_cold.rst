@@ -41,6 +41,6 @@ The periphery bench of the same blocks at ss_cold (code 5) gives CLK to RWL 119 
 cycle ended 408 ns after CLK, CLK to WWL 138 ns, CLK to WE low 352 ns and the write cycle ended at 398 ns.
 
 The same march in two halves side by side (`signoff sim signoff/flusram.toml march --corner ss_cold -j 1` on
-commit 6639b60, replica and column both from their extracted layouts) read 512 of 512 bits and 32 of 32 at trim
+commit dc56962, replica and column both from their extracted layouts) read 512 of 512 bits and 32 of 32 at trim
 code 6, with no late read, the latest SAE 349.0 ns after its rising edge, WE to WWL 125.9 ns and WWL to the flip
 57.6 ns. The two transients took 1427 s of wall time together.
