@@ -60,7 +60,7 @@ rd14 d14_src d14 2k
 vd15 d15_src 0 pwl(0 0 1100n 0 1102n {vdd} 1600n {vdd} 1602n 0 2100n 0 2102n {vdd} 2205n {vdd} 2207n 0 2600n 0 2602n {vdd} 3100n {vdd} 3102n 0 3600n 0 3602n {vdd} 4100n {vdd} 4102n 0 4600n 0 4602n {vdd} 5100n {vdd} 5102n 0 5600n 0 5602n {vdd})
 rd15 d15_src d15 2k
 
-* trim code 5, the code of the slowest ss die in the trim population
+* trim code 5, the latest code that the trim search accepts
 vtrim0 trim0_src 0 {vdd}
 rtrim0 trim0_src trim0 2k
 vtrim1 trim1_src 0 0
@@ -242,7 +242,7 @@ cw_wblb wblb vss 13.9f
 cw_dq0 dq0 vss 6f
 
 .save i(vmeter_ctrl) i(vmeter_rowdec) v(clk) v(rstn) v(we) v(wwlen) v(rwlen) v(pchb) v(sae) v(rwlr) v(dq0) v(dq1) v(wbl) v(wblb) v(xctrl.latch_en)
-.save v(xcell0.q) v(xcell15.q)
+.save v(xcell0.q) v(xcell15.q) v(xreplica.rblr)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .save v(xrowdec.sel0) v(xrowdec.sel1) v(xrowdec.sel2) v(xrowdec.sel3) v(xrowdec.sel4) v(xrowdec.sel5) v(xrowdec.sel6) v(xrowdec.sel7) v(xrowdec.sel8) v(xrowdec.sel9) v(xrowdec.sel10) v(xrowdec.sel11) v(xrowdec.sel12) v(xrowdec.sel13) v(xrowdec.sel14) v(xrowdec.sel15)
@@ -394,6 +394,29 @@ if peak > $high
   meas tran pchb_fall10 when v(pchb)=$half fall=1 from=$tc10 > /dev/null
   meas tran select_new10 when v(xrowdec.sel5)=$high rise=1 from=$tc10 > /dev/null
   meas tran select_old10 when v(xrowdec.sel10)=$low fall=1 from=$tc10 > /dev/null
+end
+
+* read of row 15 right after the read of row 0: RBLR when RWLR rises against the read after the write,
+* and the change of RWLR to SAE that the shortfall makes
+let rblr_short_mv = -1
+let repeat_sae_pct = -100
+if rwl_rise2 > 0
+  if rwl_rise3 > 0
+    let rwlr_rise2 = -1
+    let rwlr_rise3 = -1
+    meas tran rwlr_rise2 when v(rwlr)=$half rise=1 from=$tc2 to=$tc3 > /dev/null
+    meas tran rwlr_rise3 when v(rwlr)=$half rise=1 from=$tc3 to=$tc4 > /dev/null
+    if rwlr_rise2 > 0
+      if rwlr_rise3 > 0
+        let at = rwlr_rise2
+        meas tran rblr_first find v(xreplica.rblr) at=$&at > /dev/null
+        let at = rwlr_rise3
+        meas tran rblr_second find v(xreplica.rblr) at=$&at > /dev/null
+        let rblr_short_mv = (rblr_first - rblr_second)*1e3
+        let repeat_sae_pct = ((sae_rise3 - rwlr_rise3)/(sae_rise2 - rwlr_rise2) - 1)*100
+      end
+    end
+  end
 end
 
 * reset during the write of row 5
@@ -584,6 +607,8 @@ echo "we_trail_ns = $&we_trail_ns"
 echo "flip_ns = $&flip_ns"
 echo "write_time_ratio = $&write_time_ratio"
 echo "hold_ns = $&hold_ns"
+echo "rblr_short_mv = $&rblr_short_mv"
+echo "repeat_sae_pct = $&repeat_sae_pct"
 echo "ctrl_idle_na = $&ctrl_idle_na"
 echo "rowdec_idle_na = $&rowdec_idle_na"
 .endc

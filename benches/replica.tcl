@@ -43,7 +43,7 @@ for {set code 1} {$code < $trim::codes} {incr code} {
 puts "steps of RWLR to SAE [join [lmap step $steps {format %.3f $step}] {, }]"
 puts "steps of the time to trip alone [join $trips {, }]"
 
-# codes whose RWL to SAE fits the read cycle's budget at this corner
+# codes whose RWL to SAE is within the longest that completed back-to-back reads at ss_cold
 set fitting -1
 for {set code 0} {$code < $trim::codes} {incr code} {
     if {[dict get [lindex $reads $code] sae_ns] <= $trim::cycle_sae_ns} {
@@ -51,8 +51,8 @@ for {set code 0} {$code < $trim::codes} {incr code} {
     }
 }
 set slower [lrange {0 1 2 3 4 5 6 7} [expr {$fitting + 1}] end]
-puts "RWL to SAE within the $trim::cycle_sae_ns ns that a 500 ns read cycle leaves: codes 0 to $fitting\
-    ([expr {[llength $slower] ? "codes [join $slower {, }] serve slower clocks" : "every code"}]),\
+puts "RWL to SAE within the $trim::cycle_sae_ns ns that complete back-to-back reads at ss_cold: codes 0 to\
+    $fitting ([expr {[llength $slower] ? "codes [join $slower {, }] serve slower clocks" : "every code"}]),\
     and the search accepts codes up to $trim::last_code"
 
 for {set code 0} {$code < $trim::codes} {incr code} {
@@ -64,8 +64,8 @@ puts [format "step_min = %.3f" [tcl::mathfunc::min {*}$steps]]
 puts [format "step_max = %.3f" [tcl::mathfunc::max {*}$steps]]
 puts "cycle_code = $fitting"
 
-# a code that fits the cycle at ss_cold must never be one that the search rejects
-if {$env(SIGNOFF_CORNER) eq "ss_cold" && $fitting > $trim::last_code} {
-    puts stderr "code $fitting fits the read cycle at ss_cold, but the search rejects codes above $trim::last_code"
+# at ss_cold the codes that fit the cycle are exactly those that the search accepts
+if {$env(SIGNOFF_CORNER) eq "ss_cold" && $fitting != $trim::last_code} {
+    puts stderr "codes 0 to $fitting fit the read cycle at ss_cold, but the search accepts codes up to $trim::last_code"
     exit 1
 }

@@ -39,7 +39,14 @@ xrd_q15 rs15 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28
 xrd_wl15 RBLR RWLR rs15 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge
-xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u for ss_cold, where it restores 1.6 pF at code 7 between reads
+* the control releases PCHB 24 ns after the next rising edge at ss_cold, which left RBLR 30 to 40 mV short
+* of the supply at code 5 in back-to-back reads; a second PMOS on pgl, which follows PCHB through two
+* inverters, carries the restore into the next cycle and still lets go before RWLR rises at ff_hot
+xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u: PMOS current peaks near this length at ss_cold
+xpre_late1 RBLR pgl VDD VDD sg13_lv_pmos w=9u l=0.3u ad=3.06p as=3.06p pd=18.68u ps=18.68u  $ with xpre, RBLR within 10 mV of the supply at the next read at code 5 at ss_cold
+xpre_late2 RBLR pgl VDD VDD sg13_lv_pmos w=9u l=0.3u ad=3.06p as=3.06p pd=18.68u ps=18.68u  $ as xpre_late1; two halves, since the model loses current above 14 um in one finger
+xpgl_n pgl pchbb VSS VSS sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ turns the restore on within a few ns of pchbb
+xpgl_p pgl pchbb VDD VDD sg13_lv_pmos w=6u l=0.3u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ shuts xpre_late 0.2 ns before RWLR starts to rise at ff_hot
 
 * trim decode, thermometer t1 to t7
 xor01 t01 TRIM0 TRIM1 VDD VSS sg13g2_or2_1
@@ -52,27 +59,27 @@ xt6 t6 TRIM1 TRIM2 VDD VSS sg13g2_and2_1
 xt7 t7 TRIM0 TRIM1 TRIM2 VDD VSS sg13g2_and3_1
 
 * trimmed load
-* sized on the extracted column and replica so that each code lengthens the whole time from RWLR to SAE
-* 1.302 times at tt; ss_cold, where the MIM is 10% larger and the detector lags more on a slow edge, then
-* gives 1.32 to 1.37, and codes 0 to 5 end within the 160 ns that a 500 ns read cycle leaves there
+* sized on the extracted column and replica so that the weak stand-in of a nominal die at every corner
+* first passes at code 4 in the search, and code 5 still completes back-to-back reads at ss_cold
+* (last_code in scripts/trim.tcl); each code lengthens the whole time from RWLR to SAE by at least 1.3
 * the switch to VSS sits at the cap's foot, where its gate sees the full supply at any RBLR level; an
 * unused cap has its foot tied to RBLR instead, since a floating foot is driven below VSS by the fall of
 * RBLR and turns its switch on backwards
-xc1 RBLR f1 cap_cmim w=7.17u l=7.17u  $ 78.3 fF
-xc2 RBLR f2 cap_cmim w=8.19u l=8.19u  $ 102.0 fF
-xc3 RBLR f3 cap_cmim w=9.51u l=9.51u  $ 137.3 fF
-xc4 RBLR f4 cap_cmim w=10.81u l=10.81u  $ 177.1 fF
-xc5 RBLR f5 cap_cmim w=12.57u l=12.57u  $ 239.2 fF
-xc6 RBLR f6 cap_cmim w=14.48u l=14.48u  $ 317.0 fF
-xc7 RBLR f7 cap_cmim w=16.85u l=16.85u  $ 428.8 fF
+xc1 RBLR f1 cap_cmim w=7.69u l=7.69u  $ 90.0 fF
+xc2 RBLR f2 cap_cmim w=8.78u l=8.78u  $ 117.1 fF
+xc3 RBLR f3 cap_cmim w=10.2u l=10.2u  $ 157.8 fF
+xc4 RBLR f4 cap_cmim w=11.59u l=11.59u  $ 203.5 fF
+xc5 RBLR f5 cap_cmim w=13.48u l=13.48u  $ 274.9 fF
+xc6 RBLR f6 cap_cmim w=15.66u l=15.66u  $ 370.6 fF
+xc7 RBLR f7 cap_cmim w=18.25u l=18.25u  $ 502.8 fF
 * l=0.25u like the stacks, so that R times C slows with the discharge over corners; about 1 um of width for each 175 fF
-xsw1 f1 t1 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsw2 f2 t2 VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xsw3 f3 t3 VSS VSS sg13_lv_nmos w=0.7u l=0.25u ad=0.238p as=0.238p pd=2.08u ps=2.08u
-xsw4 f4 t4 VSS VSS sg13_lv_nmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsw5 f5 t5 VSS VSS sg13_lv_nmos w=1.3u l=0.25u ad=0.442p as=0.442p pd=3.28u ps=3.28u
-xsw6 f6 t6 VSS VSS sg13_lv_nmos w=1.8u l=0.25u ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xsw7 f7 t7 VSS VSS sg13_lv_nmos w=2.4u l=0.25u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xsw1 f1 t1 VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsw2 f2 t2 VSS VSS sg13_lv_nmos w=0.7u l=0.25u ad=0.238p as=0.238p pd=2.08u ps=2.08u
+xsw3 f3 t3 VSS VSS sg13_lv_nmos w=0.8u l=0.25u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xsw4 f4 t4 VSS VSS sg13_lv_nmos w=1.15u l=0.25u ad=0.391p as=0.391p pd=2.98u ps=2.98u
+xsw5 f5 t5 VSS VSS sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xsw6 f6 t6 VSS VSS sg13_lv_nmos w=2.05u l=0.25u ad=0.697p as=0.697p pd=4.78u ps=4.78u
+xsw7 f7 t7 VSS VSS sg13_lv_nmos w=2.75u l=0.25u ad=0.935p as=0.935p pd=6.18u ps=6.18u
 * minimum size: only sets the foot's level between reads, the cap itself carries the foot along
 xsh1 f1 t1 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsh2 f2 t2 RBLR VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -107,13 +114,14 @@ xsae2_p SAE detb VDD VDD sg13_lv_pmos w=14u l=0.25u ad=4.76p as=4.76p pd=28.68u 
 xsae2_n SAE detb VSS VSS sg13_lv_nmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ small, so it hardly fights the rise
 
 * end of read
-* precharge clears det, detb and SAE directly: RBLR at code 7 takes about 85 ns to return to half the supply
-* again at ss_cold, and SAE, which holds the control's read flop in reset, must be low before the next edge
-xpchb_p pchbb PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ l=0.3u near-threshold gate; drives only the two clear gates
-xpchb_n pchbb PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as the PMOS
-xdet_clr det pchbb VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ outdrives six detector PMOS below threshold
+* precharge clears det, detb and SAE directly, since RBLR is still near ground when PCHB falls; SAE, which
+* holds the control's read flop in reset, must be low about 35 ns before the next edge at ss_cold, or the
+* next read starts late
+xpchb_p pchbb PCHB VDD VDD sg13_lv_pmos w=3u l=0.3u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ the clear gates and the pgl inverter, 12 ns after PCHB at ss_cold
+xpchb_n pchbb PCHB VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drops pchbb within 1 ns of PCHB at ff_hot, ahead of RWLR
+xdet_clr det pchbb VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ outdrives six detector PMOS at once
 xsae1_r detb PCHB VDD VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ charges the gate of the 14 um output PMOS
-xsae_clr SAE pchbb VSS VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ discharges the capture clocks of 16 columns
+xsae_clr SAE pchbb VSS VSS sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ outdrives the 14 um output PMOS, so SAE falls before detb has risen
 
 * the wire loads of RBLR, RWLR and det come from the extracted layout
 

@@ -12,17 +12,19 @@ top = start("flusram_replica")
 # sizes of cells/flusram_replica.spice in um: (w, l) or (w, l, fingers), w the total of all fingers
 STACKS = 16
 PRECHARGE = (12, 0.3, 8)
-CAPS = [7.17, 8.19, 9.51, 10.81, 12.57, 14.48, 16.85]
-SWITCHES = [0.5, 0.6, 0.7, 1, 1.3, 1.8, 2.4]
+PRECHARGE_LATE = (18, 0.3, 12)
+PGL_INVERTER = {"n": (2, 0.3, 2), "p": (6, 0.3, 4)}
+CAPS = [7.69, 8.78, 10.2, 11.59, 13.48, 15.66, 18.25]
+SWITCHES = [0.6, 0.7, 0.8, 1.15, 1.5, 2.05, 2.75]
 SWITCH_L = 0.25
 FOOT_TIE = (0.15, 0.13)
 DETECTOR = {"n": (1.8, 0.25, 6), "p": (3, 0.13, 6)}
 SAE_FIRST = {"n": (3, 0.35, 3), "p": (0.15, 0.3, 1)}
 SAE_SECOND = {"n": (0.6, 0.25, 1), "p": (14, 0.25, 10)}
-PCHB_INVERTER = {"n": (0.3, 0.3, 1), "p": (0.5, 0.3, 1)}
-DET_CLEAR = (0.5, 0.25, 1)
+PCHB_INVERTER = {"n": (1, 0.3, 1), "p": (3, 0.3, 2)}
+DET_CLEAR = (2, 0.25, 2)
 DETB_RESTORE = (2, 0.3, 2)
-SAE_CLEAR = (2, 0.25, 2)
+SAE_CLEAR = (6, 0.25, 6)
 
 # thermometer decode: output, kit cell, inputs by pin
 DECODE = {
@@ -335,8 +337,29 @@ def sense(right):
     via(2, pchb, row.y(row.gu))
     label("Metal2", "PCHB", pchb, row.y(row.gu))
 
+    # late precharge, its gate stem on the right at the pgl line
+    late = device("pmos", PRECHARGE_LATE, right_edge(pre) + gap)
+    outputs = late.contacts[1::2]
+    for x in outputs:
+        row.pin(x, middle)
+    box("Metal2", outputs[0] - 0.145, row.y(middle) - 0.1, outputs[-1] + 0.145, row.y(middle) + 0.1)
+    square("Via2", outputs[0], row.y(middle), 0.19)
+    stem = late.x1 + 0.35
+    level = late.edge - 0.2
+    row.box("GatPoly", stem - 0.15, row.gm - 0.15, stem + 0.15, level + 0.065)
+    row.poly(late.polys[-1][0] + 0.065, level, stem, level)
+    poly_contact(stem, row.y(row.gm))
+
+    # pgl from pchbb
+    pgl_x = right_edge(late) + 1.3
+    pgl_n, pgl_p = inverter(PGL_INVERTER, pgl_x)
+    row.gate(pgl_n, pgl_x - 0.45, row.gl)
+    row.stack(pgl_x - 0.45, row.gl, [1, 2], "wide")
+    low, _ = drains(row, [pgl_n, pgl_p], row.gm)
+    row.wire(stem, row.gm, low, row.gm)
+
     # detector, its gate on RBLR
-    det_x = right_edge(pre) + gap
+    det_x = right_edge(pgl_n, pgl_p) + gap
     det_n, det_p = inverter(DETECTOR, det_x)
     gate = det_x - 0.45
     row.gate(det_n, gate, row.gl)
@@ -349,7 +372,7 @@ def sense(right):
     det_clear = device("nmos", DET_CLEAR, right_edge(det_n, det_p) + gap)
     row.gate(det_clear, det_clear.x0 - 0.45, row.gl)
     row.stack(det_clear.x0 - 0.45, row.gl, [1, 2], "wide")
-    pchbb_from = det_clear.x0 - 0.45
+    pchbb_from = pgl_x - 0.45
     drains(row, [det_clear], row.gm)
 
     # first SAE stage on det
@@ -382,6 +405,7 @@ def sense(right):
     row.gate(sae_clear, sae_clear.x0 - 0.45, row.gl)
     row.stack(sae_clear.x0 - 0.45, row.gl, [1, 2], "wide")
     row.drain(sae_clear, 1, second_p, len(second_p.contacts) - 2, row.gm)
+    drains(row, [sae_clear], row.gm)
 
     # pchbb from PCHB
     inverse_x = right_edge(sae_clear) + gap

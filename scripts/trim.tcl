@@ -15,13 +15,15 @@ namespace eval trim {
     variable limit_mv 60
     variable codes 8
 
-    # a 500 ns read cycle at ss_cold leaves 160 ns from RWL to SAE by the plan's budget (500 less 40, 120,
-    # 30 and 150 ns), which codes 0 to 5 meet (replica bench). Code 6 takes 210 ns there and code 7 276 ns,
-    # so both serve slower clocks only. A nominal die at every corner needs code 6, since the weakest of
-    # 256 cells takes 164 ns at ss_cold to reach the capture flop, so only a die that needs code 7 is
-    # rejected.
-    variable cycle_sae_ns 160
-    variable last_code 6
+    # codes that complete back-to-back reads at 2 MHz at ss_cold, measured with the periphery bench's blocks
+    # reading on every cycle. At code 5 RBLR starts each read within 3 mV of the first and SAE is low 40 ns
+    # before the next edge. At code 6 SAE falls 19 ns after the next edge, every later read starts 40 ns
+    # later than the one before, and the sixth is refused, so codes 6 and 7 serve slower clocks and a die
+    # whose guard code would be one of them is rejected. cycle_sae_ns is the longest RWLR to SAE of the
+    # replica bench at ss_cold that was seen to complete: caps 4% larger than drawn (187.5 ns, code 5 is
+    # 182 ns) keep RBLR within 5 mV and the next read on time, 8% larger (192.8 ns) leave RBLR 9 mV short.
+    variable cycle_sae_ns 190
+    variable last_code 5
 
     # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
     # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the
