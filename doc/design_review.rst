@@ -137,9 +137,12 @@ in the same way by a reviewer who had no part in the revision.
        time to trip alone and the detector and SAE driver add a part that no code changes.
      - high
      - The steps are judged on the whole time from RWLR rising to SAE rising, and a stand-in for the weakest
-       of 256 cells is read at the chosen code at ss_cold and sf_cold.
-     - replica_step_min and replica_step_max (replica bench at tt and ss_cold, on RWLR to SAE);
-       read_margin_weak (weak_read bench at ss_cold and sf_cold)
+       of 256 cells is read at the chosen code at ss_cold and sf_cold. Codes 0 to 5 complete back-to-back
+       reads at 2 MHz at ss_cold, codes 6 and 7 serve slower clocks, and the search rejects a die whose guard
+       code would be 6 or 7.
+     - replica_step_min and replica_step_max (replica bench at tt and ss_cold, on RWLR to SAE, extracted
+       replica); read_margin_weak (weak_read bench at ss_cold and sf_cold); the replica bench at ss_cold fails
+       if the codes that fit the cycle differ from those the search accepts; runs/trim-population.rst
    * - R9
      - With no reset the logic_reset row could not pass, since every register and every far-end return starts
        unknown in Icarus.
