@@ -326,17 +326,32 @@ test search-3 {the guard alone is read when the second code of a run passes} -bo
     list [dict get $search code] $stand_in_reads $stand_in_runs
 } -result {2 {0 1 2} 2}
 
-test search-4 {no pass below the last code that a die may use rejects the die after six codes} -body {
+test search-4 {no pass below the last code that a die may use rejects the die after six codes} -setup {
+    set saved_last $trim::last_code
+    set trim::last_code 5
+} -body {
     list [catch {stand_in_search {-80 -41 -12 8 27 41 52 59}} message] $message $stand_in_reads
+} -cleanup {
+    set trim::last_code $saved_last
 } -result {1 {rejected: no code below 5 reaches 60 mV, and code 5 is the last that a die may use, margins by code -80.0, -41.0, -12.0, 8.0, 27.0, 41.0 mV} {0 1 2 3 4 5}}
 
-test search-5 {a die that first passes at the last code is rejected} -body {
+test search-5 {a die that first passes at the last code is rejected} -setup {
+    set saved_last $trim::last_code
+    set trim::last_code 5
+} -body {
     list [catch {stand_in_search {-80 -41 -12 8 27 61 90 99}} message] $message $stand_in_reads
+} -cleanup {
+    set trim::last_code $saved_last
 } -match glob -result {1 {rejected: no code below 5 reaches*61.0 mV} {0 1 2 3 4 5}}
 
-test search-16 {a first pass just below the last code that a die may use takes it as its guard} -body {
+test search-16 {a first pass just below the last code that a die may use takes it as its guard} -setup {
+    set saved_last $trim::last_code
+    set trim::last_code 5
+} -body {
     set search [stand_in_search {-80 -41 -12 8 61 90 99 99}]
     list [dict get $search code] $stand_in_reads
+} -cleanup {
+    set trim::last_code $saved_last
 } -result {5 {0 1 2 3 4 5}}
 
 test search-11 {with every code inside the cycle, no passing code rejects the die after all eight} -setup {
