@@ -1,0 +1,32 @@
+Nominal fast die rejected by the trim search
+============================================
+
+What failed
+-----------
+
+After the trim capacitors were made 15% larger, so that a nominal die first passes at code 4 and takes code 5,
+and the search was limited to codes 0 to 5, the CI run of commit 28318eb on a clean clone rejected the nominal
+die at ff_hot. Its weak stand-in read wrong at codes 0 to 4 and passed at code 5 with 228.4 mV, so its guard
+would have been code 6. The column bench gave no figure at ff_hot, and every macro bench at ff_hot stopped in
+its search. In the same run one mismatch sample of read_margin at sf_cold (seed 13) stopped in the column deck
+with "timestep too small" at 56.9 ns.
+
+Cause
+-----
+
+The capacitors were sized for a first pass at code 4 at tt, ss_cold and sf_cold, which leaves no room at a corner
+where the weak cell is relatively slower against the replica. The rule that a die must not need code 6 comes from
+the read cycle at ss_cold, where code 6 does not complete back-to-back reads, but the search runs at 27 C and
+0.5 V and cannot tell a fast die from a slow one. A fast die at code 6 completes every cycle with room to spare.
+
+The solver stop on sample 13 came from the column deck's default trtol. The same deck with trtol 1 ran to its
+end, as the whole-macro decks do.
+
+Fix
+---
+
+The search accepts code 6 again and rejects a die whose guard would be code 7. A slow die that needs code 6 is
+accepted as well and would not complete back-to-back reads at ss_cold, so late_code_sense stays pending with that
+reason. The column deck runs at trtol 1. With both, the column bench at ff_hot
+(`signoff sim signoff/flusram_column.toml column --corner ff_hot`, commit 0b84652, extracted column and replica)
+trimmed to code 5 and gave 244.6 mV.
