@@ -1,6 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
-set trim::reltol 1e-4
 
 set header [spice::read_text $env(SIGNOFF_HEADER)]
 set netlist $env(SIGNOFF_NETLIST)

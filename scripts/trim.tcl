@@ -35,23 +35,26 @@ namespace eval trim {
 
     # one read a code, each from its own operating point, since TRIM is static; the capture flops are
     # cleared first, so that the word they hold at the end shows what the read captured. RSTN is high at
-    # the operating point, which failed to converge on a tt sample with the flops held in reset.
+    # the operating point, which failed to converge on a tt sample with the flops held in reset. A 16 ns
+    # reset left the flop of one ss sample at 27 C set (slave loop still high when RSTN rose), so RSTN
+    # is held low for 32 ns.
     variable reset_on 2e-9
-    variable reset_off 20e-9
+    variable reset_off 36e-9
     variable release_at 40e-9
     variable wordline_at 50e-9
     variable wordline_off 450e-9
     variable stop_at 460e-9
 
-    # the search runs at 27 C and 0.5 V, where code 7 on an ss die ends its read within 80 ns of RWL, so
-    # its reads stop at 200 ns, which halves their cost; a read at a corner keeps the whole window
+    # the search runs at 27 C and 0.5 V and reads no code above last_code, which on an ss die ends its
+    # read within 60 ns of RWL, so its reads stop at 200 ns, which halves their cost; a read at a corner
+    # keeps the whole window
     variable search_window {190e-9 200e-9}
 
-    # margins are read to 1 mV, which reltol 1e-3 keeps at a third of the run time; delays move by up to
-    # 4% at 1e-3, so the replica bench asks for 1e-4; at the default abstol and vntol one mismatch sample
-    # at sf_cold stopped with a timestep too small on RBL, and a chgtol of 1e-15 stopped another the same
-    # way, so chgtol stays at its default
-    variable reltol 1e-3
+    # reltol 1e-3 put the first read of a deck 7% early at tt and 16% early at ff on the trim point (code 4),
+    # which moved the search's first passing code; 1e-4 costs 11 to 14% more time on a column deck. At the
+    # default abstol and vntol one mismatch sample at sf_cold stopped with a timestep too small on RBL, and
+    # a chgtol of 1e-15 stopped another the same way, so chgtol stays at its default
+    variable reltol 1e-4
     variable edge 2e-9
 
     # a 5 ns step limit let the solver step across the rise of SAE on one ss sample and stop there with a
