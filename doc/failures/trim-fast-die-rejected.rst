@@ -19,14 +19,16 @@ where the weak cell is relatively slower against the replica. The rule that a di
 the read cycle at ss_cold, where code 6 does not complete back-to-back reads, but the search runs at 27 C and
 0.5 V and cannot tell a fast die from a slow one. A fast die at code 6 completes every cycle with room to spare.
 
-The solver stop on sample 13 came from the column deck's default trtol. The same deck with trtol 1 ran to its
-end, as the whole-macro decks do.
+The solver stop on sample 13 came with the column deck's default trtol, and the same deck with trtol 1 ran to its
+end, as the whole-macro decks do. With trtol 1 the CI run of commit 0b84652 then stopped on sample 5 at sf_cold,
+in its read at code 4 at 72.3 ns, with trouble on RSTN. The decks of samples 5 and 13 both ran through at reltol
+1e-4, which the trim deck now takes for its accuracy as well (its first read came up to 16% early at 1e-3).
 
 Fix
 ---
 
 The search accepts code 6 again and rejects a die whose guard would be code 7. A slow die that needs code 6 is
 accepted as well and would not complete back-to-back reads at ss_cold, so late_code_sense stays pending with that
-reason. The column deck runs at trtol 1. With both, the column bench at ff_hot
+reason. The column deck runs at trtol 1 and reltol 1e-4. With both, the column bench at ff_hot
 (`signoff sim signoff/flusram_column.toml column --corner ff_hot`, commit 0b84652, extracted column and replica)
 trimmed to code 5 and gave 244.6 mV.
