@@ -32,3 +32,5 @@ accepted as well and would not complete back-to-back reads at ss_cold, so late_c
 reason. The column deck runs at trtol 1 and reltol 1e-4. With both, the column bench at ff_hot
 (`signoff sim signoff/flusram_column.toml column --corner ff_hot`, commit 0b84652, extracted column and replica)
 trimmed to code 5 and gave 244.6 mV.
+With reltol 1e-4 as well (commit 3120e00) the column bench gave 242.1 mV at code 4 at ff_hot and 200.0 mV at
+code 5 at ss_cold, single runs on the extracted column and replica.
