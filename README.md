@@ -40,15 +40,13 @@ rows from the control RTL's routed layout in kit cells. Each die uses the trim c
 at 27 C and 0.5 V. A row marked as the project's own is not in the specification.
 
 The figures marked CI come from the CI run of commit 0b84652 on a clean clone (`.ci/run`), which had not ended
-when this table was written: the column configuration had ended SIGNOFF PASS, and the runs of read_margin,
-write_margin, standby and access had ended, while the marches had run for 40 minutes. The other figures come from
+when this table was written: the column configuration had ended SIGNOFF PASS, and the runs of march,
+read_margin, write_margin, standby and access had ended. The other figures come from
 single bench runs (`signoff sim signoff/flusram.toml BENCH --corner C`) on the commits named.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| march_typical, march | at least 512 | 512 at every corner (32 of 32 in the deselect case), one deck, schematic replica, trtol 1 | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | single runs, 4f3a97b |
-| march | at least 512 | 512 at trim code 6, two halves, extracted replica before the last re-size, trtol 1 | ss_cold | met | single run, dc56962 |
-| march | at least 512 | 512 at trim code 6, two halves, extracted replica before the last re-size, trtol 7 | tt / sf_cold | met | single runs, 0c5665d |
+| march_typical, march | at least 512 | 512 at every corner, 32 of 32 in the deselect case, no late read, every timed write finished; trim codes 5 / 5 / 5 / 4 / 5; latest SAE 29.1 / 320.7 / 101.8 / 13.1 / 9.5 ns after CLK | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | CI 0b84652 |
 | write_margin, mean minus 3 sigma | at least 30 mV | 82.4 mV, 100 samples, least sample 99.5 mV, with the 46.5 ns self-timed wordline pulse | sf_cold | met | CI 0b84652 |
 | read_margin | at least 60 mV | 222.1 / 200.1 / 244.6 / 224.3 / 204.9 mV | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI 0b84652 |
 | read_margin_mismatch | at least 60 mV | 19 of 20 samples at sf_cold gave a figure, the lowest above 200 mV; sample 5 stopped in the column deck at 72.3 ns (fixed by reltol 1e-4 in the trim deck, commit after 0b84652) | tt / sf_cold | not measured | CI 0b84652 |
@@ -144,12 +142,12 @@ time). `make devices` writes the device facts of doc/devices.rst.
 side by side. The time of a run is its wall time in the CI run of commit 0b84652, where about fifteen processes
 shared eight cores, so it stands well above the CPU time of the run alone. That CI run had not ended when this
 table was written. Its sum is far over the 200 CPU-minutes of the plan's budget: the read_margin runs alone took
-about 100 minutes, and each march pair more than 90, so the CI time of at most 30 minutes is not met. The allowance is the share of the 200
+about 100 minutes, and each march pair about 95, so the CI time of at most 30 minutes is not met. The allowance is the share of the 200
 CPU-minutes that the plan's budget gives each bench.
 
 | Bench | Kind | Rows | Runs | Time a run (CI) | Allowance (CPU-min, all runs) |
 |---|---|---|---|---|---|
-| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | more than 45 min, two processes each (not ended when written); 24 min wall for the pair alone at ss_cold | 60 |
+| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | 46 to 50 min, two processes each (transients 2781 to 2985 s); 24 min wall for the pair alone at ss_cold | 60 |
 | read_margin | command: trim search up to the first passing code and its guard, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 2.2 min (2.7 at most) | 50 |
 | retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 3.1 min | 20 |
 | access | command: trim search, then four cycles of the macro | access_time, access_time_stretch | 1 | 7.4 min | 5 |
