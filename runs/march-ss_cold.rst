@@ -44,3 +44,7 @@ The same march in two halves side by side (`signoff sim signoff/flusram.toml mar
 commit dc56962, replica and column both from their extracted layouts) read 512 of 512 bits and 32 of 32 at trim
 code 6, with no late read, the latest SAE 349.0 ns after its rising edge, WE to WWL 125.9 ns and WWL to the flip
 57.6 ns. The two transients took 1427 s of wall time together.
+
+In the CI run of commit 0b84652 on a clean clone, with the trim caps 15% larger and the second replica
+precharge, the march at ss_cold read 512 of 512 bits and 32 of 32 at trim code 5, with no late read and the
+latest SAE 320.7 ns after its rising edge. Its two transients took 2922 s of wall time on the loaded machine.
