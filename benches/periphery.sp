@@ -60,7 +60,7 @@ rd14 d14_src d14 2k
 vd15 d15_src 0 pwl(0 0 1100n 0 1102n {vdd} 1600n {vdd} 1602n 0 2100n 0 2102n {vdd} 2205n {vdd} 2207n 0 2600n 0 2602n {vdd} 3100n {vdd} 3102n 0 3600n 0 3602n {vdd} 4100n {vdd} 4102n 0 4600n 0 4602n {vdd} 5100n {vdd} 5102n 0 5600n 0 5602n {vdd})
 rd15 d15_src d15 2k
 
-* trim code 5, the latest code that the trim search accepts
+* trim code 5, the latest code that completes back-to-back reads at ss_cold
 vtrim0 trim0_src 0 {vdd}
 rtrim0 trim0_src trim0 2k
 vtrim1 trim1_src 0 0
