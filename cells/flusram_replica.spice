@@ -39,14 +39,14 @@ xrd_q15 rs15 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28
 xrd_wl15 RBLR RWLR rs15 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge
-* the control releases PCHB 24 ns after the next rising edge at ss_cold, which left RBLR 30 to 40 mV short
+* the control releases PCHB 24 ns after the next rising edge at ss_cold, which left RBLR 20 to 43 mV short
 * of the supply at code 5 in back-to-back reads; a second PMOS on pgl, which follows PCHB through two
-* inverters, carries the restore into the next cycle and still lets go before RWLR rises at ff_hot
+* inverters 20 ns late at ss_cold, carries the restore into the next cycle, 50 ns ahead of RWLR there
 xpre RBLR PCHB VDD VDD sg13_lv_pmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ l=0.3u: PMOS current peaks near this length at ss_cold
-xpre_late1 RBLR pgl VDD VDD sg13_lv_pmos w=9u l=0.3u ad=3.06p as=3.06p pd=18.68u ps=18.68u  $ with xpre, RBLR within 10 mV of the supply at the next read at code 5 at ss_cold
+xpre_late1 RBLR pgl VDD VDD sg13_lv_pmos w=9u l=0.3u ad=3.06p as=3.06p pd=18.68u ps=18.68u  $ with xpre, RBLR back within 3 mV for a read that follows a read at code 5 at ss_cold
 xpre_late2 RBLR pgl VDD VDD sg13_lv_pmos w=9u l=0.3u ad=3.06p as=3.06p pd=18.68u ps=18.68u  $ as xpre_late1; two halves, since the model loses current above 14 um in one finger
-xpgl_n pgl pchbb VSS VSS sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ turns the restore on within a few ns of pchbb
-xpgl_p pgl pchbb VDD VDD sg13_lv_pmos w=6u l=0.3u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ shuts xpre_late 0.2 ns before RWLR starts to rise at ff_hot
+xpgl_n pgl pchbb VSS VSS sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ turns the restore on 8 ns after pchbb at ss_cold
+xpgl_p pgl pchbb VDD VDD sg13_lv_pmos w=6u l=0.3u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ at ff_hot xpre_late lets go as RWLR starts to rise, and SAE moves by under 0.01 ns
 
 * trim decode, thermometer t1 to t7
 xor01 t01 TRIM0 TRIM1 VDD VSS sg13g2_or2_1

@@ -127,9 +127,10 @@ in the same way by a reviewer who had no part in the revision.
      - Custom input latches and predecode, address latches that open once WWLEN and RWLEN are low at their far
        ends, and the kit row path budgeted at 120 ns each way. Built. At ss_cold a write drops WE 352 ns after
        CLK and the next select and data settle by 398 ns, and the march there finished every write. A read that
-       follows a read is accepted at ss_cold, since SAE now falls 407.5 ns after CLK at code 5 (note on
-       sense-enable recovery). At code 6 RBLR is not restored in time for it (note on the replica bitline
-       restore between reads).
+       follows a read is accepted at ss_cold, since SAE falls 460.8 ns after CLK at code 5, the latest code
+       that the trim search accepts, and RBLR is restored for it (notes on sense-enable recovery and on the
+       replica bitline restore between reads). Codes 6 and 7 do not complete a cycle there and serve slower
+       clocks.
      - periphery bench at every corner (clk_we_low_ns, write_cycle_ns, read_cycle_ns, read_recovery_ns, no row);
        march at ss_cold (pending, runs/march-ss_cold.rst)
    * - R8

@@ -43,7 +43,9 @@ serve slower clocks. The trim search on a nominal column chooses code 6 at tt an
 Status
 ------
 
-Open: code 7 takes 276.1 ns at ss_cold against the 250 ns of late_code_sense.
+Open: code 7 takes 276.1 ns at ss_cold against the 250 ns of late_code_sense. The later restore fix made the
+trim capacitors 15% larger (note on the replica bitline restore between reads), so code 7 now takes 318.6 ns.
+Codes 6 and 7 serve slower clocks, and the trim search rejects a die that would use either.
 
 The ss_cold steps exceed the tt steps by 0.06 between codes 0 and 1 and by 0.01 between codes 6 and 7.
 At tt the detector and SAE driver take about 2.2 ns after RBLR trips, a part that no code changes, while at

@@ -75,10 +75,10 @@ prints read_recovery_ns = 407.5 and sequence_ok = 1 there, and every read of the
 Status
 ------
 
-Fixed. At code 5 SAE is low 92 ns before the next rising edge at ss_cold. At code 6, which the trim search
-chose for a nominal ss die on the extracted column, SAE falls 452 ns after the rising edge, still before the
-next one, but RBLR is not restored in time for a read that follows a read (see the note on the replica bitline
-restore between reads).
+Fixed. At code 5, the latest code that the trim search now accepts, SAE is low 39 ns before the next rising
+edge at ss_cold on the extracted replica of commit 7383252, whose SAE clear no longer waits for detb. At
+code 6 it falls after the next edge, and the search rejects a die that would need it (see the note on the
+replica bitline restore between reads).
 
 The release of SAE also sets when the macro decks at tt pass the end of the supply ramp. This bench does not
 show whether the faster release clears the stop there, and the note on the whole-macro transient stopped by the

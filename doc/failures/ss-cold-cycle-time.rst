@@ -97,10 +97,8 @@ but the control and the decoder take less than their lines, so the read still en
 that follows a read is accepted, since SAE is now low before the next rising edge (see the note on sense-enable
 recovery).
 
-The read_margin bench at ss_cold, which trims the extracted column, chose code 6 for a nominal ss die, and the
-trim procedure accepts it. A copy of the periphery deck with the trim pins at code 6 gives 188 ns from RWL to
-SAE, 306.9 ns from CLK to SAE and 451.7 ns from CLK to SAE low, and its read cycle (451.3 ns) misses the 440 ns
-total while still ending before the next rising edge. A read that follows a read at code 6 then starts with
-RBLR only partly restored (see the note on the replica bitline restore between reads). Code 6 therefore does
-not complete a read cycle in 500 ns at ss_cold, although the trim procedure accepts it, and this remains open
-in the replica.
+Code 6 does not complete a read cycle in 500 ns at ss_cold, and the trim search now rejects a die that would
+need it. Its trim capacitors were made 15% larger so that a nominal ss die chooses code 5 (see the note on the
+replica bitline restore between reads). On the extracted replica of commit 7383252 the periphery bench at
+code 5 gives 320.9 ns from CLK to SAE and a read cycle of 465.5 ns, over the 440 ns total but 39 ns ahead of
+the next rising edge, with the read that follows a read starting on time.

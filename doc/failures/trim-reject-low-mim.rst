@@ -1,44 +1,64 @@
-Slow die with low MIM capacitance rejected by the trim (open)
-=============================================================
+Slow die with low MIM capacitance rejected by the trim
+======================================================
 
 What failed
 -----------
 
 The read_margin bench at the crossing of slow transistors with fast passives (ss, 0.45 V, 0 C, MIM at cap_bcs)
-ended without a figure, because the trim search rejected the die. At the trim point (27 C, 0.5 V) codes 0 to 5
-read the weak stand-in wrong, and the search accepts no first passing code above 5, since its guard code would
-then be 7.
+ends without a figure, because the trim search rejects the die. At the trim point (27 C, 0.5 V) codes 0 to 4
+read the weak stand-in wrong, and code 5 passes, whose guard would be code 6, which the search does not accept.
 
-.. list-table:: Trim search on an ss die at 27 C and 0.5 V, read_margin bench, extracted column
+.. list-table:: Trim search on an ss die at 27 C and 0.5 V, read_margin bench at the crossings, extracted column and replica of commit 73638ec
    :header-rows: 1
 
    * - MIM corner
+     - RWL to SAE at code 4 (ns)
+     - Code 4
      - RWL to SAE at code 5 (ns)
      - Code 5
-     - Code 6
      - Chosen
    * - cap_wcs
-     - 37.4
-     - 220.3 mV
-     - 221.2 mV
-     - 6
+     - 37.86
+     - 220.4 mV
+     - 50.43
+     - 221.1 mV
+     - 5
    * - cap_bcs
-     - 32.1
+     - 33.25
      - wrong
-     - not simulated
+     - 43.64
+     - 221.1 mV
      - rejected
+
+The weak stand-in needs SAE about 35 ns after RWL at this point. That figure comes from the column deck of the
+search with the replica replaced by a source that raises SAE at a set time (captured at 35.5 ns, missed at
+35.0 ns).
 
 Cause
 -----
 
 The trimmed load of RBLR is the only capacitance in the sense path that follows the kit's capacitor corner.
 Every other load is device junction or extracted wiring, which follows the transistors. From cap_wcs to cap_bcs
-the MIM capacitance falls by 18%, SAE at code 5 comes 5.3 ns earlier at the trim point, and the weak stand-in no
-longer reaches the capture. An ss die at typical MIM lies between the two, so its code 5 is close to the edge as
-well.
+the MIM capacitance falls by 18% and each code's sense time by 12%, while the weak cell's need stays put.
+
+Why it is not mended
+--------------------
+
+Code 5 is the last code that completes back-to-back reads at ss_cold (note on the replica bitline restore
+between reads), and an ss die at the sign-off corner (cap_wcs) uses it. For the die at cap_bcs to pass at
+code 4, every code would have to be 7% longer. Code 5 at cap_wcs would then take about 195 ns from RWLR to
+SAE in the replica bench at ss_cold, beyond the 193 ns at which back-to-back reads were seen to complete
+(RBLR 9 mV short of the supply, the next read 0.8 ns late). The span of the capacitor corners is more than
+the room between the weak cell's need at the trim point and the longest code 5 that the cycle allows, so a
+slow die near cap_bcs is rejected rather than trimmed to a code that fails at 2 MHz. A slow die at typical
+MIM (code 4 near 34.4 ns) lies close to the same edge.
+
+Its code 6 would not have completed at the crossing either. The replica bench there gives 206.1 ns at code 6,
+against 157.4 ns at code 5.
 
 Status
 ------
 
-Open. The fix belongs in the replica or the trim: a step that moves the first passing code of a slow die down,
-or a replica whose load follows the bitline's own. The control and the decoder are not involved.
+Open, recorded. The die is rejected, and the crossings record lists the case. A faster end of read in the
+control (note on the replica bitline restore between reads) or a trimmed load that follows the transistors
+instead of the MIM corner would let it trim.
