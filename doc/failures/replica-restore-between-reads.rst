@@ -51,8 +51,8 @@ Fix
   ss_cold still lies 90 ns ahead of RWLR.
 - The pchbb inverter is 3 and 1 um wide, the detector clear 2 um, and the SAE clear 6 um, which outdrives the
   14 um output PMOS, so SAE no longer waits for detb.
-- The trim capacitors are 15% larger (note on the slow die with low MIM capacitance), which moved code 5 to
-  182 ns in the replica bench at ss_cold.
+- The trim capacitors are 15% larger, so that a nominal die at every corner first passes at code 4 and
+  chooses code 5 (the trim population record). This moved code 5 to 182 ns in the replica bench at ss_cold.
 
 .. list-table:: The same deck on the replica of commit 7383252, extracted
    :header-rows: 1

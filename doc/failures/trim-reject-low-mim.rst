@@ -30,9 +30,9 @@ read the weak stand-in wrong, and code 5 passes, whose guard would be code 6, wh
      - 221.1 mV
      - rejected
 
-The weak stand-in needs SAE about 35 ns after RWL at this point. That figure comes from the column deck of the
-search with the replica replaced by a source that raises SAE at a set time (captured at 35.5 ns, missed at
-35.0 ns).
+The weak stand-in needs SAE about 34.3 ns after RWL at this point. That figure comes from the column deck of
+the search with the replica replaced by a source that raises SAE at a set time (captured at 34.5 ns, missed at
+34.0 ns).
 
 Cause
 -----
@@ -46,12 +46,14 @@ Why it is not mended
 
 Code 5 is the last code that completes back-to-back reads at ss_cold (note on the replica bitline restore
 between reads), and an ss die at the sign-off corner (cap_wcs) uses it. For the die at cap_bcs to pass at
-code 4, every code would have to be 7% longer. Code 5 at cap_wcs would then take about 195 ns from RWLR to
-SAE in the replica bench at ss_cold, beyond the 193 ns at which back-to-back reads were seen to complete
-(RBLR 9 mV short of the supply, the next read 0.8 ns late). The span of the capacitor corners is more than
-the room between the weak cell's need at the trim point and the longest code 5 that the cycle allows, so a
-slow die near cap_bcs is rejected rather than trimmed to a code that fails at 2 MHz. A slow die at typical
-MIM (code 4 near 34.4 ns) lies close to the same edge.
+code 4, every code would have to be 4% longer with no room left for mismatch, or 13% longer to give it the
+10% that the die at cap_wcs has now. Code 5 at cap_wcs would then take 189 to 206 ns from RWLR to SAE in the
+replica bench at ss_cold. Back-to-back reads were seen to complete up to 193 ns, with RBLR 9 mV short of the
+supply and the next read 0.8 ns late there, so the span of the capacitor corners is more than the room between
+the weak cell's need at the trim point and the longest code 5 that the cycle allows. A slow die near cap_bcs
+is therefore rejected rather than trimmed to a code that fails at 2 MHz. At typical MIM the ss die still
+trims: its code 4 takes 35.59 ns at the trim point, 4% over the need, and it chooses code 5 and reads with
+200.1 mV at 0 C and 0.45 V (read_margin bench run by hand on commit 73638ec with the MIM at cap_typ).
 
 Its code 6 would not have completed at the crossing either. The replica bench there gives 206.1 ns at code 6,
 against 157.4 ns at code 5.
