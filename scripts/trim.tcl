@@ -22,11 +22,11 @@ namespace eval trim {
     # is the longest RWLR to SAE of the replica bench at ss_cold that was seen to complete: caps 4% larger
     # than drawn (187.5 ns, code 5 is 182 ns) keep RBLR within 5 mV and the next read on time, 8% larger
     # (192.8 ns) leave RBLR 9 mV short.
-    # A nominal ff die first passes at code 5 and needs code 6 as its guard, which completes every cycle at
-    # ff, so the search accepts code 6 and rejects a die whose guard would be 7. A slow die that needs code
-    # 6 is accepted too, and would not complete back-to-back reads at ss_cold.
+    # The search accepts codes up to 5 and rejects a die whose guard would be 6 or 7, since it runs at 27 C
+    # and 0.5 V and cannot tell a slow die, on which code 6 fails back-to-back reads, from a fast one. With
+    # the trim deck at reltol 1e-4 a nominal ff die first passes at code 3 and takes code 4.
     variable cycle_sae_ns 190
-    variable last_code 6
+    variable last_code 5
 
     # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
     # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the

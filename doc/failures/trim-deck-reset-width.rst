@@ -25,4 +25,4 @@ passes 0.39 V at 30 ns, Q is low by 30 ns and S by 40 ns.
 Status
 ------
 
-Fixed on commit 73638ec.
+Fixed on commit 73638ec. The population records whether any sample still fails this way.

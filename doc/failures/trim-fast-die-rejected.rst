@@ -27,10 +27,13 @@ in its read at code 4 at 72.3 ns, with trouble on RSTN. The decks of samples 5 a
 Fix
 ---
 
-The search accepts code 6 again and rejects a die whose guard would be code 7. A slow die that needs code 6 is
-accepted as well and would not complete back-to-back reads at ss_cold, so late_code_sense stays pending with that
-reason. The column deck runs at trtol 1 and reltol 1e-4. With both, the column bench at ff_hot
+First the search accepted code 6 again and rejected only a die whose guard would be code 7, with the column deck
+at trtol 1 and reltol 1e-4. With both, the column bench at ff_hot
 (`signoff sim signoff/flusram_column.toml column --corner ff_hot`, commit 0b84652, extracted column and replica)
-trimmed to code 5 and gave 244.6 mV.
-With reltol 1e-4 as well (commit 3120e00) the column bench gave 242.1 mV at code 4 at ff_hot and 200.0 mV at
-code 5 at ss_cold, single runs on the extracted column and replica.
+trimmed to code 5 and gave 244.6 mV. With reltol 1e-4 in the trim deck as well (commit 3120e00) the column bench
+gave 242.1 mV at code 4 at ff_hot and 200.0 mV at code 5 at ss_cold, single runs on the extracted column and
+replica: the early first read at reltol 1e-3 had moved the fast die's first passing code up by one.
+
+Since a slow die that needs code 6 would not complete back-to-back reads at ss_cold, the search again accepts
+codes up to 5 only (scripts/trim.tcl, last_code), and rejects a die whose guard would be 6 or 7. The population
+at tt and ss_cold on the same replica rejected none of 100 samples (the trim population record).

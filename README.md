@@ -75,7 +75,7 @@ starts from the checkerboard as initial conditions and writes and reads the inve
 The replica's steps are judged on the whole time from RWLR rising to SAE rising. Codes 0 to 5 complete
 back-to-back reads at 2 MHz at ss_cold, and codes 6 and 7 serve slower clocks. The search reads a stand-in for
 the weakest of 256 cells as its stored 1, takes the code after the first that passes, and rejects a die whose
-code would be 7. A nominal die takes code 5, and a nominal ff die may take code 6 (doc/failures/trim-fast-die-rejected.rst).
+code would be 6 or 7. A nominal die takes code 5 at tt and ss_cold and code 4 at ff_hot (doc/failures/trim-fast-die-rejected.rst).
 
 The flow rows judge the control RTL after the stock OpenROAD flow for ihp-sg13g2 with kit cells, timed on the
 flow's OpenRCX extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5% derate. The
