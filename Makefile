@@ -24,12 +24,12 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt -j 1 --out build/flow; status=$$?; \
 	cat build/flow/spec/flow/tt/command.log; exit $$status
 
-# the control RTL through Yosys; the 22 input latches must be its only latches, the cycle state its
+# the control RTL through Yosys; the 26 input latches (predecode, requests and data) must be its only latches, the cycle state its
 # only flops
 synth:
 	mkdir -p build/synth
 	yosys -q -p "read_slang rtl/flusram_ctrl.sv; synth -top flusram_ctrl; \
-		select -assert-count 22 t:\$$_DLATCH*; select -assert-count 2 t:\$$_DFF*; tee -o build/synth/stat.txt stat"
+		select -assert-count 26 t:\$$_DLATCH*; select -assert-count 2 t:\$$_DFF*; tee -o build/synth/stat.txt stat"
 	cat build/synth/stat.txt
 
 # every locked row at every corner

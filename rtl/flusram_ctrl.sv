@@ -22,58 +22,68 @@ module flusram_ctrl (
     output logic        PCHB
 );
 
-  logic [3:0] address;
-  logic       cen_latched;
-  logic       wen_latched;
-  logic       read;
-  logic       write;
+  // hold conditions
+  // the address, CEN and WEN latches hold while either wordline enable is up at its far end, since a
+  // row gate is open until then; the data latches also hold while WE is up
+  logic idle;
+  logic data_idle;
 
-  // latch enables
-  logic latch_open;
-  logic data_open;
+  assign idle      = !WWLENF && !RWLENF;
+  assign data_idle = idle && !WEF;
 
-  assign latch_open = !CLK && !WWLENF && !RWLENF;
-  assign data_open  = latch_open && !WEF;
-
-  // input latches
-  // these are real latches, as in the netlist: transparent while CLK is low and the last cycle's
-  // enables are down at their far ends, so a new address never meets a wordline that is still up
-  always_latch
-    if (latch_open) begin
-      address     <= A;
-      cen_latched <= CEN;
-      wen_latched <= WEN;
-    end
-
-  always_latch
-    if (data_open)
-      DQ <= D;
-
-  // predecode, active low
-  logic [1:0] address_low;
-  logic [1:0] address_high;
-
-  assign address_low  = address[1:0];
-  assign address_high = address[3:2];
+  // predecode, active low, and requests, ahead of the latches
+  logic [3:0] select_low;
+  logic [3:0] select_high;
+  logic       read_asked;
+  logic       write_asked;
 
   always_comb
     for (int line = 0; line < 4; line++) begin
-      PA[line] = address_low != line;
-      PB[line] = address_high != line;
+      select_low[line]  = A[1:0] != line;
+      select_high[line] = A[3:2] != line;
     end
 
-  // requests
-  logic read_request;
-  logic write_request;
+  assign read_asked  = !CEN && WEN;
+  assign write_asked = !CEN && !WEN;
 
-  assign read_request  = !cen_latched && wen_latched;
-  assign write_request = !cen_latched && !wen_latched;
+  // input latches
+  // every latch is enabled by CLK low alone, and a mux ahead of it feeds back its own output while the
+  // hold condition stands. They open and close as the netlist's gated latches do, but the flow times
+  // them from CLK itself, with no clock tree behind a gate
+  logic [3:0]  pa_next;
+  logic [3:0]  pb_next;
+  logic        read_held;
+  logic        write_held;
+  logic        read_request;
+  logic        write_request;
+  logic [15:0] dq_next;
+
+  assign pa_next       = idle ? select_low : PA;
+  assign pb_next       = idle ? select_high : PB;
+  assign read_request  = idle ? read_asked : read_held;
+  assign write_request = idle ? write_asked : write_held;
+  assign dq_next       = data_idle ? D : DQ;
+
+  always_latch
+    if (!CLK) begin
+      PA         <= pa_next;
+      PB         <= pb_next;
+      read_held  <= read_request;
+      write_held <= write_request;
+    end
+
+  always_latch
+    if (!CLK)
+      DQ <= dq_next;
 
   // cycle state
   // a rising edge starts one operation when neither is still running; SAE ends a read and the
   // write timer ends a write. SAE also holds the read state clear, so a read whose edge finds the
   // previous SAE still high is refused, where the netlist would start it late if SAE fell while
-  // CLK was still high
+  // CLK was still high. The state takes each request from its latch's input, which equals the
+  // latch's output at the rising edge, so the path does not start at the latch's opening
+  logic read;
+  logic write;
   logic read_clear;
   logic write_clear;
 
