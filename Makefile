@@ -24,12 +24,12 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt -j 1 --out build/flow; status=$$?; \
 	cat build/flow/spec/flow/tt/command.log; exit $$status
 
-# the control RTL through Yosys; the 26 input latches (predecode, requests and data) must be its only latches, the cycle state its
-# only flops
+# the control RTL through Yosys; the 24 output latches (PA, PB, DQ) must be its only latches, and the
+# 24 flops of their held values, the two requests and the cycle state its only flops
 synth:
 	mkdir -p build/synth
 	yosys -q -p "read_slang rtl/flusram_ctrl.sv; synth -top flusram_ctrl; \
-		select -assert-count 26 t:\$$_DLATCH*; select -assert-count 2 t:\$$_DFF*; tee -o build/synth/stat.txt stat"
+		select -assert-count 24 t:\$$_DLATCH*; select -assert-count 28 t:\$$_DFF*; tee -o build/synth/stat.txt stat"
 	cat build/synth/stat.txt
 
 # every locked row at every corner

@@ -23,8 +23,8 @@ module flusram_ctrl (
 );
 
   // hold conditions
-  // the address, CEN and WEN latches hold while either wordline enable is up at its far end, since a
-  // row gate is open until then; the data latches also hold while WE is up
+  // the address and the requests hold while either wordline enable is up at its far end, since a
+  // row gate is open until then; the data also holds while WE is up
   logic idle;
   logic data_idle;
 
@@ -46,42 +46,53 @@ module flusram_ctrl (
   assign read_asked  = !CEN && WEN;
   assign write_asked = !CEN && !WEN;
 
-  // input latches
-  // every latch is enabled by CLK low alone, and a mux ahead of it feeds back its own output while the
-  // hold condition stands. They open and close as the netlist's gated latches do, but the flow times
-  // them from CLK itself, with no clock tree behind a gate
+  // input latches and their held values
+  // every latch is enabled by CLK low alone. While the hold condition stands, the mux ahead of it
+  // passes the value that the latch had at the last rising edge, kept in a flop. The latches thus
+  // open and close as the netlist's gated latches do, while the flow times them from CLK itself.
+  // The latch's own output must not be fed back instead, since the loop through the open latch
+  // makes the timer borrow the whole low phase on every path out of it
   logic [3:0]  pa_next;
   logic [3:0]  pb_next;
+  logic [15:0] dq_next;
+  logic [3:0]  pa_held;
+  logic [3:0]  pb_held;
+  logic [15:0] dq_held;
   logic        read_held;
   logic        write_held;
   logic        read_request;
   logic        write_request;
-  logic [15:0] dq_next;
 
-  assign pa_next       = idle ? select_low : PA;
-  assign pb_next       = idle ? select_high : PB;
+  assign pa_next       = idle ? select_low : pa_held;
+  assign pb_next       = idle ? select_high : pb_held;
+  assign dq_next       = data_idle ? D : dq_held;
   assign read_request  = idle ? read_asked : read_held;
   assign write_request = idle ? write_asked : write_held;
-  assign dq_next       = data_idle ? D : DQ;
 
   always_latch
     if (!CLK) begin
-      PA         <= pa_next;
-      PB         <= pb_next;
-      read_held  <= read_request;
-      write_held <= write_request;
+      PA <= pa_next;
+      PB <= pb_next;
     end
 
   always_latch
     if (!CLK)
       DQ <= dq_next;
 
+  // the requests have no latch, since only the rising edge reads them
+  always_ff @(posedge CLK) begin
+    pa_held    <= pa_next;
+    pb_held    <= pb_next;
+    dq_held    <= dq_next;
+    read_held  <= read_request;
+    write_held <= write_request;
+  end
+
   // cycle state
   // a rising edge starts one operation when neither is still running; SAE ends a read and the
   // write timer ends a write. SAE also holds the read state clear, so a read whose edge finds the
   // previous SAE still high is refused, where the netlist would start it late if SAE fell while
-  // CLK was still high. The state takes each request from its latch's input, which equals the
-  // latch's output at the rising edge, so the path does not start at the latch's opening
+  // CLK was still high
   logic read;
   logic write;
   logic read_clear;
