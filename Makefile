@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/flusram.toml
 
-.PHONY: all test march logic flow synth signoff devices population crossings picture clean
+.PHONY: all test march logic flow vectors synth signoff devices population crossings picture clean
 
 all: test
 
@@ -23,6 +23,12 @@ logic:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt -j 1 --out build/flow; status=$$?; \
 	cat build/flow/spec/flow/tt/command.log; exit $$status
+
+# one vector list on the control RTL in Icarus and on the control and decoder netlists at tt, with the
+# order of the enable edges of every cycle compared (not in CI); runs/logic-vectors.rst records a run
+vectors: layout
+	$(SIGNOFF) sim benches/vectors.toml vectors --corner tt -j 1 --out build/vectors; status=$$?; \
+	cat build/vectors/spec/vectors/tt/command.log; exit $$status
 
 # the control RTL through Yosys; the 24 output latches (PA, PB, DQ) must be its only latches, and the
 # 24 flops of their held values, the two requests and the cycle state its only flops

@@ -32,15 +32,20 @@ module flusram_ctrl (
   assign data_idle = idle && !WEF;
 
   // predecode, active low, and requests, ahead of the latches
+  logic [1:0] address_low;
+  logic [1:0] address_high;
   logic [3:0] select_low;
   logic [3:0] select_high;
   logic       read_asked;
   logic       write_asked;
 
+  assign address_low  = A[1:0];
+  assign address_high = A[3:2];
+
   always_comb
     for (int line = 0; line < 4; line++) begin
-      select_low[line]  = A[1:0] != line;
-      select_high[line] = A[3:2] != line;
+      select_low[line]  = address_low != line;
+      select_high[line] = address_high != line;
     end
 
   assign read_asked  = !CEN && WEN;
