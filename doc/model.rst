@@ -44,21 +44,46 @@ closes each loop through its own delay.
      - out
      - Enables. PCHB high releases the precharge.
 
-The address, CEN and WEN latches are transparent while CLK is low and WWLENF and RWLENF are both low. The data
-latches also wait for WEF to be low. These 22 latches are the only latches of the design, and the read and
-write states are its only flops (`make synth` checks both counts in Yosys). A rising edge sets the read or
-write state when neither is still set. SAE clears the read, WRITE_DONE clears the write, and RSTN clears both.
-The enables follow the netlist:
+At its pins the RTL has the netlist's input latches. PA and PB follow A while CLK is low and WWLENF and RWLENF
+are both low, and hold otherwise. DQ follows D under the same condition once WEF is low as well. A rising edge
+takes CEN and WEN as they stood when the latches last closed. A rising edge sets the read or write state when
+neither is still set. SAE clears the read, WRITE_DONE clears the write, and RSTN clears both. The enables follow
+the netlist:
 
 - RWLEN is high while the read is set and SAE is low.
 - PCHB is high while the read is set or READ_ROW is high.
 - WE is high while the write is set or WRITE_ROW is high.
 - WWLEN is high while the write is set and WEF is high.
 
-The RTL differs from the netlist in two cases outside normal operation. The set pulses of the netlist, which
-raise PCHB and WE a few gates ahead of the state latches, have no width in the RTL. A read whose rising edge
-finds SAE of the previous read still high is refused by the RTL, while the netlist starts it late if SAE falls
-before CLK does.
+The structure of the input latches differs from the netlist's, because the stock flow could not time the
+netlist's structure within the clock that the flow is given (see Stock flow):
+
+- The predecode and the two requests are decoded from the pins ahead of the latches, so each latch drives PA,
+  PB or DQ with no gate after it.
+- Every latch is enabled by CLK low alone. The netlist gates each latch enable with the far-end returns, which
+  in the flow puts a clock tree behind every gate, and that tree's latency counts against the outputs.
+- While the hold condition stands, a mux ahead of each latch passes the value that the latch had at the last
+  rising edge, which a flop keeps. The latch's own output is not fed back, because the loop through the open
+  latch makes the timer borrow the whole low phase on every path out of it.
+- The requests have no latch, only that flop, since the cycle state reads them at the rising edge alone.
+
+The 24 latches of PA, PB and DQ are the only latches of the design. The 24 flops of their held values, the two
+request flops and the read and write states are its only flops (`make synth` checks both counts in Yosys).
+
+The RTL differs from the netlist in function in two cases outside normal operation. The set pulses of the
+netlist, which raise PCHB and WE a few gates ahead of the state latches, have no width in the RTL. A read whose
+rising edge finds SAE of the previous read still high is refused by the RTL, while the netlist starts it late
+if SAE falls before CLK does.
+
+The order of the enable edges is compared with the netlist's on one vector list (tests/cases/vectors.txt).
+`make vectors` runs it on the RTL inside the model at tt and on the schematic control and decoder at tt, with
+the replica, the two cells and the loads of the periphery bench and the pins through its 2 kohm sources. The 17
+cycles hold back-to-back writes and reads to one row and to others, a deselected write between a write and its
+read, and a reset held across a rising edge. In every cycle the edges of WE, WWLEN, RWLEN, PCHB, SAE, RWLR and
+each wordline, taken at half the supply on transistors, must come in the model's order. Edges that the model
+makes at the same instant (PCHB and RWLEN from the read state, a wordline and RWLR) may come in either order. A
+cycle cut by RSTN is left out, since the order of its edges depends on when RSTN arrives against the enables.
+The run is recorded in Vector list on the control RTL and its netlist.
 
 Access time
 -----------
@@ -280,6 +305,6 @@ the rising and falling delays. Its constraints are:
    * - Timing derate
      - 0.95 early, 1.05 late
 
-The latches' enables are gated clocks (CLK with WWLENF and RWLENF, and WEF for the data), so the flow builds a
-clock tree behind each gate and times the self-timed returns as clock-gating checks. The figures and the misses
-are in the failure note on the control RTL's slack in the stock flow.
+Every latch and flop is clocked by CLK itself, so the flow builds a single clock tree, and the self-timed
+returns are timed as data into the muxes ahead of the latches. The figures and the misses are in the failure
+note on the control RTL's slack in the stock flow.
