@@ -73,7 +73,7 @@ if {$pins_at < 1 || $blocks_at < $pins_at || $save_at < $blocks_at} {
     fail "no '* pins', '* blocks' and .save lines in that order in $periphery"
 }
 
-set deck [list "vectors: control and row decoder with the replica and column loads, pins from the vector list" \
+set deck [list "vectors: control and row decoder with the replica and column loads, pins from a vector list" \
     [string trim $header] ".include $netlist" {*}[lrange $lines 1 [expr {$pins_at - 1}]]]
 lappend deck "* pins from the vector list through 2 kohm with 2 ns edges"
 dict for {node changes} [vectors::schedule $events] {
@@ -152,8 +152,8 @@ for {set cycle 0} {$cycle < $cycles} {incr cycle} {
     }
     set written [lmap step $steps {expr {[llength $step] > 1 ? "([join $step { }])" : $step}}]
     set start [lindex $spice_clock $cycle]
-    set timed [lmap edge [lsort -real -index 0 [lindex $spice_cycles $cycle]] {
-        format "%s%s %.1f" [lindex $edge 1] [expr {[lindex $edge 2] ? "+" : "-"}] [expr {[lindex $edge 0] - $start}]
+    set timed [lmap edge [lsort -real -index 0 [lindex $spice_cycles $cycle]] token $order {
+        format "%s %.1f" $token [expr {[lindex $edge 0] - $start}]
     }]
     puts [format "cycle %d, %s" [expr {$cycle + 1}] [lindex $operations $cycle]]
     puts "  RTL:         [expr {[llength $written] ? [join $written { }] : {no edge}}]"

@@ -47,7 +47,11 @@ proc vectors::read_list {path} {
             if {![dict exists $widths $pin]} {
                 error "vectors: line $number of $path sets an unknown pin $pin"
             }
-            set value [expr {$pin in {A D} ? [scan $text %x] : ([string is digit $text] ? [scan $text %d] : -1)}]
+            if {$pin in {A D}} {
+                set value [scan $text %x]
+            } else {
+                set value [expr {[string is digit $text] ? [scan $text %d] : -1}]
+            }
             if {$value < 0 || $value >= (1 << [dict get $widths $pin])} {
                 error "vectors: line $number of $path gives $pin the value $text, out of its range"
             }
@@ -61,8 +65,9 @@ proc vectors::read_list {path} {
     if {![llength $events]} {
         error "vectors: $path holds no pin operation"
     }
+    set first [lsearch -all -inline -exact -real -index 0 $events 0.0]
     foreach pin [dict keys $widths] {
-        if {![llength [lsearch -all -inline -exact -index 1 [lsearch -all -inline -exact -real -index 0 $events 0.0] $pin]]} {
+        if {[lsearch -exact -index 1 $first $pin] < 0} {
             error "vectors: $path does not set $pin at time 0"
         }
     }

@@ -69,7 +69,8 @@ test operations-1 {each rising edge is named from the pins ahead of it} -body {
 } -result {reset deselect {write 12 beef} {read 3}}
 
 test stop-1 {the run ends one period after the last rising edge} -body {
-    vectors::stop_time [vectors::read_list [list_file stop.txt [list $start "100 CLK=1" "150 CLK=0" "400 CLK=1"]]]
+    set events [vectors::read_list [list_file stop.txt [list $start "100 CLK=1" "150 CLK=0" "400 CLK=1"]]]
+    vectors::stop_time $events
 } -result 700.0
 
 test stop-2 {a list that runs past that end fails} -body {
