@@ -12,7 +12,7 @@ transistors may take any order.
 Run
 ---
 
-`make vectors` on commit 8e0a4c3, which runs `signoff sim benches/vectors.toml vectors --corner tt -j 1`. The
+`make vectors` on commit f9ca3ed, which runs `signoff sim benches/vectors.toml vectors --corner tt -j 1`. The
 whole target took 185 s of wall time and 3.1 CPU-min, nearly all of it in one ngspice run of 9.5 us.
 
 .. list-table::
