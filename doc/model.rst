@@ -46,9 +46,9 @@ closes each loop through its own delay.
 
 At its pins the RTL has the netlist's input latches. PA and PB follow A while CLK is low and WWLENF and RWLENF
 are both low, and hold otherwise. DQ follows D under the same condition once WEF is low as well. A rising edge
-takes CEN and WEN as they stood when the latches last closed. A rising edge sets the read or write state when
-neither is still set. SAE clears the read, WRITE_DONE clears the write, and RSTN clears both. The enables follow
-the netlist:
+takes CEN and WEN as they stood when the latches last closed, and sets the read or write state when neither is
+still set. SAE clears the read, WRITE_DONE clears the write, and RSTN clears both. The enables follow the
+netlist:
 
 - RWLEN is high while the read is set and SAE is low.
 - PCHB is high while the read is set or READ_ROW is high.
