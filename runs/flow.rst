@@ -38,3 +38,29 @@ Result:
 The gate delays come from the kit's transistor netlist in ngspice, and the slack from OpenRCX's extraction of the
 routed layout. The kit's own DRC deck (run_drc.py without its density rules, one process) found no violation in
 the same GDS. The misses and their cause are in the failure note on the control RTL's slack in the stock flow.
+
+Attempt 2
+---------
+
+Design: the predecode and the read and write requests ahead of the latches, every latch enabled by CLK low
+alone, and a mux that feeds each latch's own output back while the far-end returns are high (26 latches, 2
+flops). Constraints as in attempt 1.
+
+Run: `signoff sim signoff/flusram.toml flow --corner tt -j 1` on commit 17ede65 (105 s wall, 2.4 CPU-min).
+
+Result: no routing, DRC or antenna violation. Worst setup and hold slack -0.881 ns and 0.166 ns at the slow
+Liberty, -0.458 ns and 0.179 ns at the fast one.
+
+Attempt 3
+---------
+
+Design: as attempt 2, with the held value taken from a flop at the rising edge instead of the latch's own
+output, and the requests without latches (24 latches, 28 flops, 3966 um2 of cells against 2170 um2 in attempt
+1). Constraints as in attempt 1.
+
+Run: the same command on commit 8f9788d (113 s wall, 2.8 CPU-min), and again on commit 8e0a4c3 with the same
+figures (118 s wall, 2.9 CPU-min).
+
+Result: no routing, DRC or antenna violation. Worst setup and hold slack -0.781 ns and 0.106 ns at the slow
+Liberty, -0.045 ns and 0.154 ns at the fast one. The rows stay unmet. The failure note on the control RTL's
+slack in the stock flow gives the analysis of why no RTL of kit latches meets them with this clock rule.
