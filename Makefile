@@ -60,6 +60,15 @@ crossings:
 	$(SIGNOFF) sim -j 2 benches/crossings.toml write_margin read_margin replica periphery --out build/crossings
 	cat build/crossings/spec/table.md
 
+# the datasheet's plots from the logs of named runs (not in CI), by default those that `make signoff` and the
+# column configuration's run leave; doc/trim_codes.png and doc/column_read.png are generated files
+PLOT_REPLICA_TT ?= build/signoff/flusram/spec/replica/tt
+PLOT_REPLICA_SS_COLD ?= build/signoff/flusram/spec/replica/ss_cold
+PLOT_COLUMN_TT ?= build/signoff/flusram_column/spec/column/tt
+.PHONY: plots
+plots:
+	tclsh scripts/plots.tcl $(PLOT_REPLICA_TT) $(PLOT_REPLICA_SS_COLD) $(PLOT_COLUMN_TT)
+
 # the drawn column and replica, from the kit's device generators and standard cells
 .PHONY: layout
 layout:

@@ -1,0 +1,683 @@
+flusram datasheet
+=================
+
+flusram is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2. It is built from sg13_lv devices
+and runs from 0.5 V (0.45 to 0.55 V, 0 to 70 C) at a 2 MHz clock. The bit cell is an 8T cell whose read stack
+of two NMOS is decoupled from the latch, so a read cannot upset the stored value. A stored 1 discharges the
+read bitline (RBL).
+
+Reads are self-timed. A replica read bitline (RBLR) is discharged by copies of the cell's read stack, and its
+detector raises sense-enable (SAE), at which every column captures its sense output. A 3-bit trim code on the
+TRIM pins switches the replica's load in steps of about 1.3 times. The code is chosen once per die at 27 C and
+0.5 V by the trim procedure and then holds over the whole supply and temperature range. Writes are self-timed
+by a write timer in the control. Neither operation uses the falling edge of CLK.
+
+Every transistor figure in this document comes from ngspice 45 with the kit's corner models. The control and
+the row decoder are simulated as schematics, and the drawn column and replica as their capacitance-only
+extraction, unless a table says otherwise. The runs are listed under Runs at the end, and each table names the
+run that made its figures.
+
+Block diagram
+-------------
+
+::
+
+      RSTN A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
+                  |                                   |
+ CLK ----> flusram_ctrl --PA, PB, WWLEN, RWLEN--> flusram_rowdec --WWL, RWL[15:0]----+
+             ^     |                                |                                |
+             |     +--WE, DQ[15:0], PCHB---+        +--RWLR--> flusram_replica       |
+             |                             |                        |                |
+             +------------SAE--------------|------------------------+                |
+                                           v                        | SAE            |
+                         16 x flusram_column: 16 cells, precharge,  v                |
+                         sense, SAE capture, Q driver, write driver <----------------+
+                                           |
+                                           +--> Q[15:0]
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - flusram_ctrl
+     - Input latches, 2+2 address predecode (active low), cycle state, write timer and enable drivers, all of
+       custom gates near l = 0.3 um.
+   * - flusram_rowdec
+     - One kit select gate per row, a row gate and driver per wordline, and a replica wordline driver (RWLR)
+       with the load of a row.
+   * - flusram_column
+     - 16 cells, RBL precharge, skewed-inverter sense stage, capture flop clocked by the rising edge of SAE,
+       Q driver, and a cross-coupled write driver on the write bitlines. Drawn.
+   * - flusram_replica
+     - 16 read stacks on RBLR, seven trim capacitors switched by TRIM as a thermometer code, a detector that
+       is a copy of the sense inverter, and the SAE driver into 16 columns. Drawn.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock. A cycle starts on the rising edge. Stop it low for standby.
+   * - RSTN
+     - in
+     - Reset, active low, asynchronous. Clears the cycle state, holds WE, WWLEN and RWLEN low with the
+       precharge on, and clears Q to 0.
+   * - CEN
+     - in
+     - Chip enable, active low. While it is high a rising edge leaves the array and Q untouched.
+   * - WEN
+     - in
+     - Write enable, active low. High selects a read.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - TRIM[2:0]
+     - in
+     - Sense-timing code, static. 0 gives the earliest sense-enable and 7 the latest.
+   * - Q[15:0]
+     - out
+     - Read data. Changes once per read, on the rising edge of SAE, and holds otherwise, through writes and
+       deselected cycles too.
+   * - VDD, VSS
+     - supply
+     - 0.45 to 0.55 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 0.45 to 0.55 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 2 MHz (500 ns period), high and low phases of at least 200 ns each
+   * - Output load
+     - 5 fF on each Q
+   * - Trim code
+     - the code that the trim procedure chose on the die at 27 C and 0.5 V
+
+The figures are given at the five sign-off corners, which pair each process corner with the supply and
+temperature that make its figures worst.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - MIM and resistors
+   * - tt
+     - tt
+     - 0.50
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 0.45
+     - 0
+     - wcs
+   * - ff_hot
+     - ff
+     - 0.55
+     - 70
+     - bcs
+   * - sf_cold
+     - sf (slow NMOS, fast PMOS)
+     - 0.45
+     - 0
+     - wcs
+   * - fs_hot
+     - fs
+     - 0.55
+     - 70
+     - bcs
+
+Power-up and reset
+------------------
+
+RSTN must be held low while the supply ramps up and for at least one clock period after VDD is within its
+range, with CLK low. RSTN must rise while CLK is low. Every macro testbench ramps the supply from 0 V to VDD
+in 200 ns through 5 ohm with 1 nF beside the macro, releases RSTN 500 ns after the end of the ramp, and gives
+the first rising edge of CLK 300 ns after that.
+
+After reset Q is 0, every wordline and enable is low, and the bitlines are precharged. The contents of the
+array are undefined after power-up, so every word must be written before it is read.
+
+RSTN may also be asserted in operation. Every enable and wordline is then low within the reset time of the
+timing table, and the word of a cycle cut by RSTN is undefined.
+
+Operation
+---------
+
+A read starts on the rising edge of CLK with WEN high and CEN low. The precharge of the read bitlines is
+released, and the addressed read wordline (RWL) and the replica wordline (RWLR) rise together. When RBLR
+crosses the detector's trip point, SAE rises, every column captures its sense output, and Q changes. SAE then
+ends the cycle. The wordlines fall, the precharge restores RBL and RBLR, and SAE falls.
+
+A write starts on the rising edge with WEN and CEN low. WE rises first and pulls one of each column's write
+bitlines low from the latched data. The write wordline (WWL) follows once the bitline has flipped, and the
+write timer holds it high for 3.9 times (ss_cold) to 12.8 times (ff_hot) the time that a cell takes to flip
+from the opposite value (write_time_ratio of the periphery testbench), before WWL and then WE fall. Q holds
+its last read value.
+
+A, CEN, WEN and D pass through latches that are transparent only while CLK is low and the previous cycle has
+ended (both wordline enables low, and WE low for the data latches). The inputs are taken as the latches stood
+when CLK rose. A read at the next rising edge needs SAE of the previous read to be low, and a write needs WE of
+the previous write to be low, which the cycle figures of the timing table show at every corner.
+
+Timing
+------
+
+The control and decoder figures come from the periphery testbench. It simulates the control and the row
+decoder as schematics with the extracted replica at trim code 5 and two cells of column 0, with the gate and
+wire loads of 16 columns on every line. Every pin is driven through 2 kohm with 2 ns edges, A and D change
+5 ns after each falling edge of CLK (and, inverted, 100 ns after each rising edge, to test the latches), and
+CLK is high for 200 ns of each 500 ns cycle. Edges are taken at half the supply, and a row select counts as
+settled at nine tenths of it. Each figure is the worst of the testbench's cycles. These runs are periphery-tt
+to periphery-fs_hot (see Runs), single runs on commit 694389e.
+
+.. list-table:: Timing, times in ns after the rising edge of CLK unless stated
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Run
+   * - Clock period
+     - 500
+     - 500
+     - 500
+     - 500
+     - 500
+     - march
+   * - CLK high and CLK low, each at least
+     - 200
+     - 200
+     - 200
+     - 200
+     - 200
+     - march
+   * - Setup t\ :sub:`SU`, inputs at their new level before CLK rising, as every macro testbench applies them
+     - 295
+     - 295
+     - 295
+     - 295
+     - 295
+     - march
+   * - Latch and decoder delay, input change to row select and data settled (the least setup time shown)
+     - 15.4
+     - 94
+     - 10.0
+     - 31.9
+     - 12.5
+     - periphery
+   * - Hold t\ :sub:`H`, inputs held after CLK rising
+     - 20
+     - 200
+     - 10
+     - 100
+     - 10
+     - march
+   * - Input latches closed after CLK rising (hold_ns)
+     - 6.4
+     - 32.2
+     - 3.0
+     - 12.4
+     - 4.2
+     - periphery
+   * - CLK to Q at half supply into 5 fF, chosen code
+     - 36.3 (code 5)
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - access
+   * - Q valid before the next rising edge
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - march
+   * - CLK to RWL (clk_rwl_ns)
+     - 11.2
+     - 119.1
+     - 4.1
+     - 37.4
+     - 6.2
+     - periphery
+   * - CLK to SAE at code 5 (clk_sae_ns)
+     - 28.3
+     - 320.9
+     - 8.5
+     - 100.4
+     - 13.7
+     - periphery
+   * - CLK to SAE, latest read of the march at the chosen code
+     - 29.1 (code 5)
+     - 320.7 (code 5)
+     - 9.5 (code 5)
+     - 101.8 (code 5)
+     - 13.1 (code 4)
+     - march
+   * - Read, CLK to SAE low (read_recovery_ns)
+     - 43.9
+     - 460.8
+     - 14.3
+     - 146.4
+     - 22.5
+     - periphery
+   * - Read, CLK to the next row select settled (read_cycle_ns)
+     - 215.2
+     - 465.5
+     - 209.9
+     - 231.9
+     - 212.4
+     - periphery
+   * - Write, CLK to WWL (clk_wwl_ns)
+     - 14.1
+     - 137.8
+     - 5.3
+     - 42.1
+     - 8.1
+     - periphery
+   * - Write, CLK to WE low (clk_we_low_ns)
+     - 37.2
+     - 351.6
+     - 14.0
+     - 109.2
+     - 21.4
+     - periphery
+   * - Write, CLK to the next row select and data settled (write_cycle_ns)
+     - 215.4
+     - 398.0
+     - 210.0
+     - 231.8
+     - 212.5
+     - periphery
+   * - Reset, RSTN falling to every enable and wordline low (reset_ns)
+     - 24.3
+     - 83.4
+     - 4.6
+     - 49.9
+     - 11.0
+     - periphery
+
+The run column names the source: periphery is the periphery testbench above, march the march of the CI run of
+commit 0b84652 (whole macro, at the code that the search chose on each corner), and access the access bench of
+the same CI run (whole macro at tt).
+
+The setup time that the macro testbenches apply is 295 ns, since their inputs change 5 ns after CLK falls. The
+latches and the decoder need much less. Where the previous cycle ends before CLK falls (at tt, ff_hot, sf_cold
+and fs_hot, where read_recovery_ns and clk_we_low_ns are under 200 ns), the latches open as CLK falls, and the
+delay shown is read_cycle_ns or write_cycle_ns, whichever is later, less the 200 ns of the high phase. At
+ss_cold the latches open only at the end of the cycle, and the figure is the time from the address latches
+opening to the next row select settled (80 to 94 ns), taken from a copy of the periphery deck that saved the
+internal nodes, on the schematic control and decoder of commit 7bd2ec4, which have not changed since (failure
+note "Periphery too slow for a 2 MHz cycle at ss_cold"). An input that changes after the latch and decoder
+delay before the rising edge has not been run on the whole macro.
+
+The hold times are those at which every macro testbench changes its inputs after each rising edge. The
+latches themselves close earlier (hold_ns). At ss_cold the hold time and the high phase are both 200 ns, so
+the inputs may change only in the few ns after CLK falls.
+
+The duty cycle may lie between 40 and 60 % at 2 MHz, since each phase must last at least 200 ns. CLK falling
+plays no part in a read or a write, but the input latches open only while CLK is low, and the next row select
+must settle before the next rising edge. On transistors every testbench runs with a 200 ns high phase (40 %).
+The logic bench runs high phases of 200 to 300 ns on the model with the control RTL.
+
+Clock to Q has been simulated on the whole macro at tt alone. At every corner the march samples Q 2 ns before
+the next rising edge, so Q is valid within 498 ns, and the read of the march returned every written word.
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 12 12 16
+
+   * - Quantity
+     - Condition
+     - Figure
+     - Limit
+     - Run
+   * - Average supply current
+     - tt, write and read alternating at 2 MHz, checkerboard and its inverse, code 6
+     - 1.964 uA
+     - 2 uA
+     - single run, 0c5665d
+   * - Standby current
+     - ff_hot, clock stopped low, wordlines low, bitlines precharged, array holding a checkerboard
+     - 1.058 uA
+     - 2 uA
+     - CI 0b84652
+
+Both come from the whole macro. The code of the active run is the one that the trim search of that commit
+chose, and a die at tt now takes code 5. The idle current of the control and the row decoder alone, with the
+clock stopped low after a read, is a part of the standby current:
+
+.. list-table:: Idle current of the control and row decoder (nA), periphery testbench
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - flusram_ctrl (ctrl_idle_na)
+     - 4.3
+     - 0.87
+     - 154.6
+     - 1.4
+     - 57.2
+   * - flusram_rowdec (rowdec_idle_na)
+     - 2.6
+     - 0.16
+     - 140.6
+     - 2.0
+     - 8.9
+
+Read and write margins
+----------------------
+
+The read margin is the distance of RBL from the sense stage's trip point at the rising edge of SAE, for a
+stored 1 under 15 stored 0s and for a stored 0 under 15 stored 1s (the worst leakage pattern), on the extracted
+column and replica at the code that the search chose at 27 C and 0.5 V on the same process corner. The
+specification asks for at least 60 mV at every corner. The write margin is untrimmed.
+
+.. list-table:: Read margin (mV), extracted column and replica
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 16
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Run
+   * - read_margin, nominal die
+     - 222.1
+     - 200.1
+     - 244.6
+     - 224.3
+     - 204.9
+     - CI 0b84652
+   * - column_read_margin, column configuration
+     - 222.1
+     - 200.1
+     - 244.6
+     - 224.3
+     - 204.9
+     - CI 0b84652
+   * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.2)
+     - 221.7
+     -
+     -
+     -
+     -
+     - column-tt
+   * - read_margin_weak, stand-in for the weakest of 256 cells, code 6
+     -
+     - 199.7
+     -
+     - 224.1
+     -
+     - single runs, 4aca06a
+
+The mismatch row (read_margin_mismatch, 20 samples at tt and at sf_cold) has not been measured in full. In the
+CI run of 0b84652, 19 of the 20 samples at sf_cold gave a figure, the lowest above 200 mV, and one stopped in
+its column deck. The weak-cell row ran while the search still accepted code 6.
+
+.. list-table:: Write margin, cell schematic
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Figure
+     - Limit
+     - Run
+   * - write_margin
+     - sf_cold, 100 mismatch samples, wordline and opposite bitline at the supply
+     - mean minus 3 sigma 82.4 mV, least sample 99.5 mV
+     - 30 mV
+     - CI 0b84652
+
+Each sample is also written in a transient with a 46.5 ns wordline pulse, the one that the write timer gives
+at sf_cold, and every sample flipped within it.
+
+.. figure:: column_read.png
+   :alt: RBL of a stored 1 and of a stored 0, RWL and SAE against time, with the sense trip point
+
+   One read at tt on the extracted column and replica at code 5, from the column deck of run column-tt (the
+   column bench of the column configuration on commit 694389e). RWL is the deck's source through 1 kohm. The
+   trip point is the sense inverter's, from the same deck's DC sweep. Made by `make plots` (see Plots).
+
+Retention
+---------
+
+The specification's retention row is a stretch row: data held with no upset at 0.35 V from 0 to 70 C at every
+process corner. The retention bench starts the whole macro from its written state, lowers the supply to
+0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At ss_cold all 256 bits were held at
+0 C and at 70 C (single run on commit dc56962). No record gives the other process corners yet.
+
+Trim code
+---------
+
+In normal operation TRIM carries the code that the trim procedure chose on the die, and it must not change
+while the macro runs. The procedure runs at 27 C and 0.5 V. It reads one column with a stand-in for the
+weakest of 256 cells as its stored 1, steps the code up from 0 until both values read with at least 60 mV,
+adds one code of guard, and confirms the choice with a checkerboard march of the whole macro. It accepts codes
+0 to 5 only.
+
+Of 50 mismatch samples of the tt process, 7 chose code 4 and 43 code 5, and all 50 samples of the ss process
+chose code 5. None was rejected (the trim population record, commit 73638ec, extracted column and replica).
+
+.. list-table:: Access and sense time against trim code (ns)
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt, CLK to Q, model
+     - 17.70
+     - 18.62
+     - 19.88
+     - 21.57
+     - 23.84
+     - 26.87
+     - 30.88
+     - 36.37
+   * - tt, RWLR to SAE, model
+     - 3.20
+     - 4.12
+     - 5.38
+     - 7.07
+     - 9.34
+     - 12.37
+     - 16.38
+     - 21.87
+   * - tt, RWLR to SAE, transistors
+     - 4.23
+     - 5.60
+     - 7.38
+     - 9.69
+     - 12.66
+     - 16.53
+     - 21.56
+     - 28.18
+   * - ss_cold, CLK to Q, model
+     - 174.96
+     - 185.51
+     - 199.94
+     - 219.13
+     - 245.08
+     - 279.58
+     - 325.38
+     - 387.98
+   * - ss_cold, RWLR to SAE, model
+     - 30.86
+     - 41.41
+     - 55.84
+     - 75.03
+     - 100.98
+     - 135.48
+     - 181.28
+     - 243.88
+   * - ss_cold, RWLR to SAE, transistors
+     - 41.54
+     - 57.18
+     - 77.28
+     - 103.80
+     - 137.64
+     - 182.19
+     - 241.01
+     - 318.62
+
+The model rows are the figures of the SystemVerilog model with its default parameters, as the document "Macro
+model and control logic" gives them (section Parameters), taken from schematic block simulations. The model's
+RWLR to SAE is its CLK to Q less clock_wordline and sae_q. The model has not yet been compared with the
+transistors. The transistor rows come from the replica bench on the extracted column and replica (runs
+replica-tt and replica-ss_cold, commit 694389e). On the transistors CLK to Q at tt at code 5 is 36.3 ns
+(access bench, CI 0b84652) against 26.87 ns from the model, and CLK to SAE at code 5 is 28.3 ns at tt and
+320.9 ns at ss_cold (periphery testbench).
+
+.. figure:: trim_codes.png
+   :alt: RWLR to SAE against trim code at tt and ss_cold, log scale, with the 190 ns line of ss_cold
+
+   RWLR rising to SAE rising against trim code, extracted column and replica, replica bench runs replica-tt
+   and replica-ss_cold on commit 694389e. The dashed line is the longest RWLR to SAE that was seen to complete
+   back-to-back reads at ss_cold (190 ns). Made by `make plots` (see Plots).
+
+Special cases
+-------------
+
+Codes 6 and 7
+~~~~~~~~~~~~~
+
+Codes 6 and 7 serve slower clocks only. At ss_cold their RWLR to SAE (241.0 and 318.6 ns) exceeds the 190 ns
+within which a read that follows a read completes at 2 MHz. At code 6, SAE falls 519.2 ns after CLK there, so
+the next read starts late, and after a few cycles a read is refused (failure note "Replica bitline not
+restored between reads at ss_cold"). The trim procedure never chooses either code. No clock period has been
+characterised for them. Code 7 takes 318.6 ns at ss_cold against the project's own limit of 250 ns
+(late_code_sense, missed and pending), and the replica bench's read at code 7 at ss_cold ends its record before
+the captured word reaches Q, so no read at code 7 has been shown there.
+
+Rejected dies
+~~~~~~~~~~~~~
+
+The trim procedure rejects a die when no code reaches 60 mV, or when the first code that does is 5 or later,
+since its guard would then be code 6 or 7. A rejected die is not used. None of the 100 samples of the trim
+population was rejected. An ss die whose MIM capacitance lies at the low end of the kit's range (ss, 0.45 V,
+0 C, cap_bcs) is rejected, because its weak stand-in first passes at code 5 (crossings record, and failure note
+"Slow die with low MIM capacitance rejected by the trim"). How many dies between the two MIM corners are
+rejected has not been measured.
+
+Drawn column and replica
+------------------------
+
+The column and the replica are drawn from the kit's device generators and standard cells, with the cells
+mirrored in pairs and the precharge, sense stage, capture flop, Q driver and write driver at the foot. Both
+pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
+drawn yet, so the macro has no area of its own.
+
+.. list-table:: Drawn blocks, CI 0b84652
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Devices
+     - Ports
+     - Extracted wiring (fF)
+   * - flusram_column (one of 16)
+     - 394.1
+     - 167
+     - 40
+     - 105.8
+   * - flusram_replica
+     - 3290.2
+     - 129
+     - 8
+     - 244.6
+
+.. figure:: column_layout.png
+   :alt: layout of one column, turned on its side with the foot at the left
+
+   The column, turned on its side, with the periphery at the left and the 16 cells to the right. Made by
+   `make picture`.
+
+.. figure:: replica_layout.png
+   :alt: layout of the replica
+
+   The replica. Made by `make picture`.
+
+Plots
+-----
+
+doc/column_read.png and doc/trim_codes.png are generated files. They were made by
+
+::
+
+   make plots PLOT_REPLICA_TT=/tmp/run-datasheet/replica-tt/spec/replica/tt \
+       PLOT_REPLICA_SS_COLD=/tmp/run-datasheet/replica-ss_cold/spec/replica/ss_cold \
+       PLOT_COLUMN_TT=/tmp/run-datasheet/column-tt/spec/column/tt
+
+from the logs and the column deck's record of the runs below. Without these settings `make plots` reads the
+folders that `signoff run` leaves under build/signoff/. gnuplot (gnuplot-nox) draws them, and it is not used
+in CI.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Run
+     - Command
+     - Netlist
+   * - CI 0b84652
+     - `.ci/run` on a clean clone of commit 0b84652
+     - schematic control, decoder and cell, extracted column and replica; write_margin on the cell schematic
+   * - periphery-C
+     - `signoff sim signoff/flusram.toml periphery --corner C -j 1` on commit 694389e, for C = tt, ss_cold,
+       ff_hot, sf_cold, fs_hot
+     - schematic control, decoder and two cells, extracted replica, estimated loads of 16 columns
+   * - replica-tt, replica-ss_cold
+     - `signoff sim signoff/flusram.toml replica --corner C -j 1` on commit 694389e
+     - extracted column and replica
+   * - column-tt
+     - `signoff sim signoff/flusram_column.toml column --corner tt -j 1` on commit 694389e
+     - extracted column and replica
+   * - single runs
+     - `signoff sim signoff/flusram.toml BENCH --corner C` on the commit named
+     - as the CI run
