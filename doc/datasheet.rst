@@ -375,8 +375,8 @@ Supply current
      - CI 0b84652
 
 Both come from the whole macro. The code of the active run is the one that the trim search of that commit
-chose, and a die at tt now takes code 5. The idle current of the control and the row decoder alone, with the
-clock stopped low after a read, is a part of the standby current:
+chose, and a nominal die at tt now takes code 5. The idle current of the control and the row decoder alone,
+with the clock stopped low after a read, is a part of the standby current:
 
 .. list-table:: Idle current of the control and row decoder (nA), periphery testbench
    :header-rows: 1
