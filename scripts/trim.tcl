@@ -28,6 +28,16 @@ namespace eval trim {
     variable cycle_sae_ns 190
     variable last_code 5
 
+    # A nominal die at tt, ss and sf first passes at code 4, one at ff or fs at code 3, and of 50 mismatch
+    # samples at tt and at ss none passed below 3 (the trim population record). The search therefore
+    # reads codes 3 to 5 in one deck, which for most dies holds the first passing code, the failing code
+    # below it and the guard, and steps down one code a deck while the lowest code read passes. A failing
+    # code stands for every code below it, because each lower code raises SAE earlier, which only leaves
+    # the stored 1 less swing and the capture less setup time. The stored 0 loses margin to leakage only
+    # as SAE comes later, so a code that fails on it has no passing code above it. The search from
+    # start_code then finds the same first passing code and rejects the same dies as one from code 0.
+    variable start_code 3
+
     # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
     # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the
     # nominal stack at l = 0.18 um, which stands for a cell whose threshold lies high
@@ -36,22 +46,19 @@ namespace eval trim {
     #   tt:      mean 1849 nA, lowest 1206 nA, stand-in 1188 nA
     variable weak_stack {0.3 0.18}
 
-    # one read a code, each from its own operating point, since TRIM is static; the capture flops are
-    # cleared first, so that the word they hold at the end shows what the read captured. RSTN is high at
-    # the operating point, which failed to converge on a tt sample with the flops held in reset. A 16 ns
-    # reset left the flop of one ss sample at 27 C set (slave loop still high when RSTN rose), so RSTN
-    # is held low for 32 ns.
-    variable reset_on 2e-9
-    variable reset_off 36e-9
-    variable release_at 40e-9
-    variable wordline_at 50e-9
-    variable wordline_off 450e-9
-    variable stop_at 460e-9
+    # one read a code, each from its own operating point, since TRIM is static. RSTN stays high: every
+    # capture flop starts cleared from an initial condition on the node that the reset pulls up, so that
+    # the word it holds at the end shows what the read captured. A reset pulse in the deck cost a third of
+    # a read's time steps, and its width had to cover the slowest slave loop (32 ns on one ss sample).
+    variable release_at 10e-9
+    variable wordline_at 20e-9
+    variable wordline_off 420e-9
+    variable stop_at 430e-9
 
-    # the search runs at 27 C and 0.5 V and reads no code above last_code, which on an ss die ends its
-    # read within 60 ns of RWL, so its reads stop at 200 ns, which halves their cost; a read at a corner
-    # keeps the whole window
-    variable search_window {190e-9 200e-9}
+    # the search runs at 27 C and 0.5 V and reads no code above last_code, which on an ss die raises SAE
+    # within 60 ns of RWL, and its flop output takes up to 30 ns more, so its reads stop 150 ns after RWL;
+    # a read at a corner keeps the whole window
+    variable search_window {160e-9 170e-9}
 
     # reltol 1e-3 put the first read of a deck 7% early at tt and 16% early at ff on the trim point (code 4),
     # which moved the search's first passing code; 1e-4 costs 11 to 14% more time on a column deck. At the
@@ -66,6 +73,9 @@ namespace eval trim {
 
     # capture loads of the columns that the deck leaves out
     variable other_columns 14
+
+    # loop gain of the trip point force
+    variable trip_gain 20
 
     # the simulator, a command that takes a deck and returns its log
     variable runner spice::run
@@ -102,8 +112,9 @@ proc trim::worst {margins} {
     return [expr {double($smallest)}]
 }
 
-# margins of codes 0, 1, ... in order, "wrong" where the read captured the wrong word; the code once the
-# list decides it, empty while it does not; last is the highest code that a die may use
+# margins of codes 0, 1, ... in order, "wrong" where the read captured the wrong word and "unread" for a
+# code below a failing one that was not simulated; the code once the list decides it, empty while it does
+# not; last is the highest code that a die may use
 proc trim::choose {margins limit_mv {last {}}} {
     variable codes
     if {$last eq ""} {
@@ -118,18 +129,24 @@ proc trim::choose {margins limit_mv {last {}}} {
         }
     }
     foreach margin $margins {
-        if {$margin ne "wrong" && ![spice::is_number $margin]} {
+        if {$margin ni {wrong unread} && ![spice::is_number $margin]} {
             error "trim::choose: margin $margin is not a number"
         }
+    }
+    if {[lindex $margins end] eq "unread"} {
+        error "trim::choose: the highest code given was not read"
     }
 
     set first -1
     for {set code 0} {$code < [llength $margins]} {incr code} {
         set margin [lindex $margins $code]
-        if {$margin ne "wrong" && $margin >= $limit_mv} {
+        if {$margin ni {wrong unread} && $margin >= $limit_mv} {
             set first $code
             break
         }
+    }
+    if {$first > 0 && [lindex $margins $first-1] eq "unread"} {
+        error "trim::choose: code [expr {$first - 1}] below the first passing code was not read"
     }
 
     if {$first == $codes - 1} {
@@ -144,9 +161,48 @@ proc trim::choose {margins limit_mv {last {}}} {
     if {[llength $margins] < $codes} {
         return {}
     }
-    set numbers [lsearch -all -inline -not -exact $margins wrong]
+    set numbers [lsearch -all -inline -not -regexp $margins {^(wrong|unread)$}]
     set best [expr {[llength $numbers] ? "[format %.1f [tcl::mathfunc::max {*}$numbers]] mV" : "none captured"}]
     error "rejected: no code reaches $limit_mv mV (best $best)"
+}
+
+# codes that the search reads next, from the margins {code margin ...} read so far, empty once
+# trim::choose can decide; a code below a passing one is read until one fails or code 0 passes, then the
+# guard after the first passing code, and with no pass the two codes after the highest read
+proc trim::next_codes {read limit_mv last} {
+    variable codes
+    set passing {}
+    dict for {code margin} $read {
+        trim::check_code $code
+        if {$margin ne "wrong" && $margin >= $limit_mv} {
+            lappend passing $code
+        }
+    }
+    if {[llength $passing]} {
+        set first [tcl::mathfunc::min {*}$passing]
+        if {$first > 0 && ![dict exists $read [expr {$first - 1}]]} {
+            return [list [expr {$first - 1}]]
+        }
+        set guard [expr {$first + 1}]
+        if {$first < $last && $guard < $codes && ![dict exists $read $guard]} {
+            return [list $guard]
+        }
+        return {}
+    }
+    set highest [tcl::mathfunc::max {*}[dict keys $read]]
+    if {$highest >= $codes - 1 || ($last < $codes - 1 && $highest >= $last - 1)} {
+        return {}
+    }
+    return [lrange [list [expr {$highest + 1}] [expr {$highest + 2}]] 0 [expr {$codes - $highest - 2}]]
+}
+
+# the margins {code margin ...} as a list by code up to the highest read, "unread" for the others
+proc trim::by_code {read} {
+    set list {}
+    for {set code 0} {$code <= [tcl::mathfunc::max {*}[dict keys $read]]} {incr code} {
+        lappend list [expr {[dict exists $read $code] ? [dict get $read $code] : "unread"}]
+    }
+    return $list
 }
 
 # one read from a record of rbl0, rbl1 and sae (volts, seconds)
@@ -178,16 +234,21 @@ proc trim::captured {wave vdd before} {
 }
 
 proc trim::format_margins {margins} {
-    join [lmap margin $margins {expr {$margin eq "wrong" ? $margin : [format %.1f $margin]}}] {, }
+    join [lmap margin $margins {expr {$margin in {wrong unread} ? $margin : [format %.1f $margin]}}] {, }
 }
 
-# sense trip point from a .dc sweep of RBL: the input where the output falls through VDD/2
+# sense trip point from a .dc sweep: the forced input where the output falls through VDD/2; with the
+# record of RBL as well, RBL must sit there, which a loop that lost its hold on RBL does not give
 
-proc trim::trip {wave name vdd} {
+proc trim::trip {wave name vdd {rbl {}}} {
     if {![spice::is_number $vdd] || $vdd <= 0} {
         error "trim::trip: supply $vdd is not a positive number"
     }
-    return [wave::cross $wave $name [expr {$vdd / 2.0}] fall]
+    set vm [wave::cross $wave $name [expr {$vdd / 2.0}] fall]
+    if {$rbl ne "" && abs([wave::at $wave $rbl $vm] - $vm) > 1e-3} {
+        error "trim::trip: RBL is at [format %.4f [wave::at $wave $rbl $vm]] V where $name crosses VDD/2, not at the forced [format %.4f $vm] V"
+    }
+    return $vm
 }
 
 # netlist reading
@@ -390,7 +451,21 @@ proc trim::column_map {header netlist} {
     if {![llength $loads]} {
         error "trim: nothing in the column is clocked by SAE"
     }
-    return [dict create rows $rows rbl $rbl sense $sense stops $stops loads $loads flat $flat]
+
+    # nodes that RSTN pulls up, high once the capture flop is cleared
+    set cleared {}
+    foreach element $elements {
+        lassign $element card nodes roles
+        if {[lindex $roles 1] eq "gate" && [lindex $nodes 1] eq "rstn"
+                && [string match -nocase *pmos [lindex $card [llength $nodes]+1]]} {
+            lappend cleared {*}[lsearch -all -inline -not -exact [list [lindex $nodes 0] [lindex $nodes 2]] vdd]
+        }
+    }
+    set cleared [lsort -unique $cleared]
+    if {![llength $cleared]} {
+        error "trim: no node of the column is pulled up by RSTN"
+    }
+    return [dict create rows $rows rbl $rbl sense $sense stops $stops loads $loads flat $flat cleared $cleared]
 }
 
 # the netlist defines the column itself once it is extracted
@@ -444,12 +519,11 @@ proc trim::pwl {points} {
 
 # one deck for every use, one transient for each code asked for; the sense trip point sweep runs after
 # the reads when asked for, weak, the sizes {w l} of a read stack in um, puts that stack in place of
-# the stored 1's, and window {wordline_off stop_at} shortens the reads
-proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
+# the stored 1's, window {wordline_off stop_at} shortens the reads, and early ends each read once the
+# stored 1 is captured
+proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}} {early 0}} {
     variable reltol
     variable column
-    variable reset_on
-    variable reset_off
     variable release_at
     variable wordline_at
     variable wordline_off
@@ -457,6 +531,7 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
     variable edge
     variable max_step
     variable other_columns
+    variable trip_gain
 
     set read_off $wordline_off
     set read_stop $stop_at
@@ -468,8 +543,6 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
     set sense [dict get $map sense]
 
     # bench sources of one read
-    set rstn [list 0 "{vdd}" $reset_on "{vdd}" [expr {$reset_on + $edge}] 0 $reset_off 0 \
-        [expr {$reset_off + $edge}] "{vdd}"]
     set pchb [list 0 0 $release_at 0 [expr {$release_at + $edge}] "{vdd}"]
     set rwl [list 0 0 $wordline_at 0 [expr {$wordline_at + $edge}] "{vdd}" \
         $read_off "{vdd}" [expr {$read_off + $edge}] 0]
@@ -477,7 +550,7 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
     set lines [list "* flusram column read at trim codes [join $codes {, }]" \
-        $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5 trtol=1" ".include \"$netlist\""]
+        $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5 trtol=1 noopiter" ".include \"$netlist\""]
     if {![dict get $map flat]} {
         lappend lines ".include \"$column\""
     }
@@ -485,7 +558,7 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
 
     lappend lines "* supply and bench drive" \
         "vdd vdd 0 {vdd}" \
-        "vrstn rstn_src 0 [trim::pwl $rstn]" \
+        "vrstn rstn_src 0 {vdd}" \
         "rrstn rstn_src rstn 1k" \
         "vpchb pchb_src 0 [trim::pwl $pchb]" \
         "rpchb pchb_src pchb 1k" \
@@ -514,6 +587,19 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
     }
     lappend lines ".ic [join $states]"
 
+    # capture flops cleared, those of the SAE loads too
+    set load_nodes [lsort -unique [concat {*}[lmap element [dict get $map loads] {lindex $element 1}]]]
+    set flops {}
+    foreach node [dict get $map cleared] {
+        lappend flops "v(xcola.$node)={vdd}" "v(xcolb.$node)={vdd}"
+        if {$node in $load_nodes} {
+            for {set copy 1} {$copy <= $other_columns} {incr copy} {
+                lappend flops "v(load${copy}_$node)={vdd}"
+            }
+        }
+    }
+    lappend lines ".ic [join $flops]"
+
     if {[llength $weak]} {
         lassign $weak w l
         foreach number [list $w $l] {
@@ -533,14 +619,28 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
         "xreplica rwl trim0 trim1 trim2 pchb sae vdd 0 flusram_replica" \
         {*}[trim::load_cards $map $other_columns]
 
-    # 1e15 ohm leaves the read alone, 1 ohm forces RBL for the trip point sweep; steps of 2 mV move the
-    # trip point by 0.01 mV against 0.5 mV steps at a third of the cost
+    # 1e15 ohm leaves the read alone, 1 ohm forces RBL for the trip points. For those a gain of 20 from
+    # each sense output's distance to VDD/2 closes a loop that holds RBL at its trip point, where the output
+    # is at VDD/2 and RBL equals vforce; vforce in steps of VDD/10 then moves the output almost linearly
+    # through VDD/2. This costs a quarter of the iterations of an open sweep of RBL in 2 mV steps and lands
+    # within 0.01 mV of it. The gain stays at 0 for the reads.
     lappend lines "" "* trip point force" \
-        "rforcea xcola.$rbl force 1e15" \
-        "rforceb xcolb.$rbl force 1e15" \
-        "vforce force 0 {vdd}"
+        "rforcea xcola.$rbl forcea 1e15" \
+        "rforceb xcolb.$rbl forceb 1e15" \
+        "eforcea forcea force xcola.$sense half 0" \
+        "eforceb forceb force xcolb.$sense half 0" \
+        "vforce force 0 {vdd}" \
+        "vhalf half 0 {vdd / 2}"
 
-    lappend lines "" ".control" \
+    lappend lines "" ".control"
+
+    # once column b's output is high the word is settled either way, since column a's output could only
+    # rise on the same edge, and it can only do so when the stored 0 is below its trip point at SAE, which
+    # fails the read on its margin
+    if {$early} {
+        lappend lines "stop when v(qb) > [format %.4g [expr {0.9 * $vdd}]]"
+    }
+    lappend lines \
         "save v(rwl) v(sae) v(xreplica.rblr) v(xcola.$rbl) v(xcolb.$rbl) v(xcola.$sense) v(xcolb.$sense) v(qa) v(qb)"
     foreach code $codes {
         trim::check_code $code
@@ -552,10 +652,16 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}}} {
             "destroy all"
     }
     if {$sweep} {
+        # the stop would end the sweep at its first point, where the flops hold no state
+        if {$early} {
+            lappend lines "delete all"
+        }
         lappend lines "alter rforcea = 1" \
             "alter rforceb = 1" \
-            "dc vforce 0 [format %.4g $vdd] 2m" \
-            "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense)"
+            "alter eforcea gain = $trip_gain" \
+            "alter eforceb gain = $trip_gain" \
+            "dc vforce 0 [format %.4g $vdd] [format %.4g [expr {$vdd / 10.0}]]" \
+            "wrdata trip.dat v(xcola.$sense) v(xcolb.$sense) v(xcola.$rbl) v(xcolb.$rbl)"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -572,7 +678,7 @@ proc trim::check_window {window} {
     variable wordline_at
     lassign $window off stop
     if {[llength $window] != 2 || ![spice::is_number $off] || ![spice::is_number $stop]
-            || $off <= $wordline_at || $stop <= $off} {
+            || $off <= $wordline_at || $stop < $off} {
         error "trim: a read window is {wordline_off stop_at} after RWL rises at $wordline_at s, not $window"
     }
     return [list $off $stop]
@@ -602,7 +708,7 @@ proc trim::write_file {path text} {
 
 # run the column deck at the header's conditions and read the codes asked for; the trip points vm
 # {vm0 vm1} of an earlier run at the same conditions spare the sweep
-proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}} {window {}}} {
+proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}} {window {}} {early 0}} {
     variable codes
     variable wordline_at
     variable wordline_off
@@ -639,14 +745,14 @@ proc trim::simulate {header netlist dir {asked all} {vm {}} {weak {}} {window {}
     if {[llength $window]} {
         lassign [trim::check_window $window] read_off
     }
-    trim::write_file $deck [trim::deck $header $netlist $vdd $asked $sweep $weak $window]
+    trim::write_file $deck [trim::deck $header $netlist $vdd $asked $sweep $weak $window $early]
     set log [{*}$runner $deck]
 
     trim::check_temperature $log $temp [expr {[llength $asked] + $sweep}]
 
     if {$sweep} {
-        set trip [wave::read [file join $dir trip.dat] {sense0 sense1}]
-        set vm [list [trim::trip $trip sense0 $vdd] [trim::trip $trip sense1 $vdd]]
+        set trip [wave::read [file join $dir trip.dat] {sense0 sense1 rbl0 rbl1}]
+        set vm [list [trim::trip $trip sense0 $vdd rbl0] [trim::trip $trip sense1 $vdd rbl1]]
     }
     lassign $vm vm0 vm1
     set middle [expr {($vm0 + $vm1) / 2.0}]
@@ -690,57 +796,55 @@ proc trim::slot {run code} {
     return $read
 }
 
-# search at the trim point with the weak stack as the stored 1: codes from 0 up, two a run, until the first
-# that passes and its guard are read; margins in mV or "wrong", index = code
+# search at the trim point with the weak stack as the stored 1, from start_code on; margins in mV, "wrong"
+# or "unread", index = code
 proc trim::search {header netlist dir} {
     variable trim_temp
     variable trim_vdd
     variable limit_mv
     variable codes
     variable last_code
+    variable start_code
     variable weak_stack
     variable search_window
 
     set header [spice::header_at $header $trim_temp $trim_vdd]
     set run {}
-    set margins {}
-    set delays {}
-    while 1 {
-        if {[catch {trim::choose $margins $limit_mv $last_code} code]} {
-            error "$code, margins by code [trim::format_margins $margins] mV"
-        }
-        set next [llength $margins]
-        if {$code ne "" && $code < $next} {
-            break
-        }
-
-        # the code after one that fails is read either way, as its guard or as the next to try
-        if {$code ne ""} {
-            set wanted [list $code]
-        } elseif {$next + 1 < $codes} {
-            set wanted [list $next [expr {$next + 1}]]
-        } else {
-            set wanted [list $next]
-        }
+    set read [dict create]
+    set delays [dict create]
+    set wanted {}
+    for {set code $start_code} {$code < min($start_code + 3, $codes)} {incr code} {
+        lappend wanted $code
+    }
+    while {[llength $wanted]} {
         if {$run eq ""} {
-            set run [trim::simulate $header $netlist $dir $wanted {} $weak_stack $search_window]
+            set run [trim::simulate $header $netlist $dir $wanted {} $weak_stack $search_window 1]
         } else {
-            set more [trim::simulate $header $netlist $dir $wanted [dict get $run vm] $weak_stack $search_window]
+            set more [trim::simulate $header $netlist $dir $wanted [dict get $run vm] $weak_stack $search_window 1]
             dict set run reads [dict merge [dict get $run reads] [dict get $more reads]]
             dict lappend run decks {*}[dict get $more decks]
         }
         foreach code $wanted {
-            set read [trim::slot $run $code]
-            lappend margins [expr {[dict get $read captured] ? [dict get $read margin] * 1e3 : "wrong"}]
-            lappend delays [dict get $read sae_ns]
+            set slot [trim::slot $run $code]
+            dict set read $code [expr {[dict get $slot captured] ? [dict get $slot margin] * 1e3 : "wrong"}]
+            dict set delays $code [dict get $slot sae_ns]
         }
+        set wanted [trim::next_codes $read $limit_mv $last_code]
     }
-    return [dict create code $code margins $margins vm [dict get $run vm] sae_ns $delays run $run]
+
+    set margins [trim::by_code $read]
+    if {[catch {trim::choose $margins $limit_mv $last_code} code]} {
+        error "$code, margins by code [trim::format_margins $margins] mV"
+    }
+    if {$code eq ""} {
+        error "trim: the search read codes [join [dict keys $read] {, }] and left the choice open"
+    }
+    return [dict create code $code margins $margins vm [dict get $run vm] sae_ns [trim::by_code $delays] run $run]
 }
 
 # the read at one code at the header's own conditions; margins in mV
 proc trim::measure {header netlist dir code {weak {}}} {
-    set run [trim::simulate $header $netlist $dir [list $code] {} $weak]
+    set run [trim::simulate $header $netlist $dir [list $code] {} $weak {} 1]
     return [trim::figures $run $code]
 }
 
