@@ -30,13 +30,15 @@ namespace eval trim {
 
     # A nominal die at tt, ss and sf first passes at code 4, one at ff or fs at code 3, and of 50 mismatch
     # samples at tt and at ss none passed below 3 (the trim population record). The search therefore
-    # reads codes 3 to 5 in one deck, which for most dies holds the first passing code, the failing code
-    # below it and the guard, and steps down one code a deck while the lowest code read passes. A failing
+    # reads three codes in one deck from the code below the one that the die's process is expected to
+    # pass, which for most dies holds the first passing code, the failing code below it and the guard. It
+    # steps down one code a deck while the lowest code read passes, and up while none does. A failing
     # code stands for every code below it, because each lower code raises SAE earlier, which only leaves
     # the stored 1 less swing and the capture less setup time. The stored 0 loses margin to leakage only
-    # as SAE comes later, so a code that fails on it has no passing code above it. The search from
-    # start_code then finds the same first passing code and rejects the same dies as one from code 0.
+    # as SAE comes later, so a code that fails on it has no passing code above it. The search from the
+    # start code then finds the same first passing code and rejects the same dies as one from code 0.
     variable start_code 3
+    variable start_codes {ff 2 fs 2}
 
     # read stack of the weakest of 256 cells, {w l} in um, in place of the stored 1 in every search: 256
     # mismatch draws of the cell's stack (scripts/weak_draws.tcl, seed 1, gates and drain at VDD) against the
@@ -48,16 +50,16 @@ namespace eval trim {
 
     # one read a code, each from its own operating point, since TRIM is static. RSTN stays high: every
     # capture flop starts cleared from an initial condition on the node that the reset pulls up, so that
-    # the word it holds at the end shows what the read captured. A reset pulse in the deck cost a third of
-    # a read's time steps, and its width had to cover the slowest slave loop (32 ns on one ss sample).
+    # the word it holds at the end shows what the read captured. A reset pulse, whose width had to cover
+    # the slowest slave loop (32 ns on one ss sample), cost about 40 of a read's 270 time steps.
     variable release_at 10e-9
     variable wordline_at 20e-9
     variable wordline_off 420e-9
     variable stop_at 430e-9
 
     # the search runs at 27 C and 0.5 V and reads no code above last_code, which on an ss die raises SAE
-    # within 60 ns of RWL, and its flop output takes up to 30 ns more, so its reads stop 150 ns after RWL;
-    # a read at a corner keeps the whole window
+    # within 60 ns of RWL and its flop output within about 30 ns more, so a read that captures nothing
+    # ends 150 ns after RWL; a read at a corner keeps the whole window
     variable search_window {160e-9 170e-9}
 
     # reltol 1e-3 put the first read of a deck 7% early at tt and 16% early at ff on the trim point (code 4),
@@ -549,6 +551,10 @@ proc trim::deck {header netlist vdd codes sweep {weak {}} {window {}} {early 0}}
 
     set wwl [lrepeat 16 0]
     set rwls [list rwl {*}[lrepeat 15 0]]
+
+    # the direct solve of the operating point failed after its 100 iterations on every deck before gmin
+    # stepping found it, so noopiter goes straight to gmin stepping (109 against 210 iterations at tt,
+    # same solution)
     set lines [list "* flusram column read at trim codes [join $codes {, }]" \
         $header ".option reltol=$reltol abstol=1e-10 vntol=1e-5 trtol=1 noopiter" ".include \"$netlist\""]
     if {![dict get $map flat]} {
@@ -796,7 +802,18 @@ proc trim::slot {run code} {
     return $read
 }
 
-# search at the trim point with the weak stack as the stored 1, from start_code on; margins in mV, "wrong"
+# first code that the search reads, by the MOS corner section of the header
+proc trim::start {header} {
+    variable start_code
+    variable start_codes
+    if {[regexp -nocase -line {^\s*\.lib\s+\S*cornerMOSlv\.lib\s+mos_([a-z]+)} $header -> process]
+            && [dict exists $start_codes [string tolower $process]]} {
+        return [dict get $start_codes [string tolower $process]]
+    }
+    return $start_code
+}
+
+# search at the trim point with the weak stack as the stored 1, from the start code on; margins in mV, "wrong"
 # or "unread", index = code
 proc trim::search {header netlist dir} {
     variable trim_temp
@@ -812,8 +829,9 @@ proc trim::search {header netlist dir} {
     set run {}
     set read [dict create]
     set delays [dict create]
+    set start [trim::start $header]
     set wanted {}
-    for {set code $start_code} {$code < min($start_code + 3, $codes)} {incr code} {
+    for {set code $start} {$code < min($start + 3, $codes)} {incr code} {
         lappend wanted $code
     }
     while {[llength $wanted]} {

@@ -531,7 +531,37 @@ test search-20 {the trip points are taken once, in the first run} -body {
     lmap deck $stand_in_decks {llength [lsearch -all -glob [split $deck \n] {dc vforce *}]}
 } -result {1 0}
 
-# the search from start_code against one from code 0 (trim::choose on every code) on the tables of
+test search-22 {a fast die is decided in one run from code 2} -setup {
+    set saved_header $header
+    set header [string map {mos_tt_mismatch mos_ff_mismatch} $header]
+} -body {
+    set search [stand_in_search {-80 -41 12 215 218 220 221 221}]
+    list [dict get $search code] $stand_in_reads $stand_in_runs
+} -cleanup {
+    set header $saved_header
+} -result {4 {2 3 4} 1}
+
+test search-23 {a fast die that passes only at code 4 steps up to its guard} -setup {
+    set saved_header $header
+    set header [string map {mos_tt_mismatch mos_fs} $header]
+} -body {
+    set search [stand_in_search {-80 -41 12 40 218 220 221 221}]
+    list [dict get $search code] $stand_in_reads $stand_in_runs
+} -cleanup {
+    set header $saved_header
+} -result {5 {2 3 4 5} 2}
+
+test start-1 {the start code follows the MOS corner section} -body {
+    lmap section {mos_tt mos_ss_mismatch mos_sf mos_ff mos_fs_mismatch} {
+        trim::start ".lib /pdk/models/cornerMOSlv.lib $section\n.temp 27"
+    }
+} -result {3 3 3 2 2}
+
+test start-2 {a header without a MOS corner section starts at the default code} -body {
+    trim::start ".temp 27\n.param vdd=0.5"
+} -result 3
+
+# the search from its start code against one from code 0 (trim::choose on every code) on the tables of
 # tests/cases/search_tables.txt; a table whose outcome differs is listed by name, and the tables that
 # break the rule that a failing code fails every code below it are expected to differ
 
@@ -579,6 +609,29 @@ test search-21 {the search from code 3 gives the outcome of a search from code 0
     list $count $misses
 } -cleanup {
     set trim::last_code $saved_last
+} -result {14 early-pass-then-fail}
+
+test search-24 {the search from code 2 gives the outcome of a search from code 0 on every table} -setup {
+    set saved_last $trim::last_code
+    set saved_header $header
+    set header [string map {mos_tt_mismatch mos_ff_mismatch} $header]
+} -body {
+    set misses {}
+    set count 0
+    foreach {name last table} [search_tables] {
+        set trim::last_code $last
+        set wrong [lsearch -all -exact $table wrong]
+        set numbers [lmap margin $table {expr {$margin eq "wrong" ? 0 : $margin}}]
+        set search [outcome {stand_in_search $numbers wrong $wrong}]
+        if {$search ne [from_zero $table $last]} {
+            lappend misses $name
+        }
+        incr count
+    }
+    list $count $misses
+} -cleanup {
+    set trim::last_code $saved_last
+    set header $saved_header
 } -result {14 early-pass-then-fail}
 
 # analysis temperature shown in a log
