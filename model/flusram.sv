@@ -178,6 +178,11 @@ module flusram #(
     void'($value$plusargs("flusram_select=%f", select));
     void'($value$plusargs("flusram_timer=%f", timer));
     void'($value$plusargs("flusram_flip=%f", flip));
+    for (int step = 0; step < 7; step++) begin
+      real value;
+      if ($value$plusargs($sformatf("flusram_trim_cap%0d=%%f", step + 1), value))
+        trim_cap[step] = value;
+    end
   endtask
 
   initial begin

@@ -60,3 +60,24 @@ proc icarus::result {text name} {
     }
     return [scan $value %d]
 }
+
+# the real number of a line "value NAME X", which must appear exactly once
+proc icarus::value {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^value [string map {. \\.} $name](\\s.*)?$" $line -> value]} {
+            lappend values [string trim $value]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "icarus::value: no value $name"
+    }
+    if {[llength $values] > 1} {
+        error "icarus::value: value $name appears [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "icarus::value: value $name is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
