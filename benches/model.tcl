@@ -417,32 +417,44 @@ if {[catch {
 
 # comparison
 
+# a code at which the transistors do not capture the stored 1 has no access time: only the falling edge of
+# column 0 moves, and the model's figure is the slower rising edge, so that code is shown and left out
 set errors {}
+set timed {}
 foreach each $compared {
     set edges [dict get $transistors $each]
     set rise [dict get $edges rise]
     set fall [dict get $edges fall]
-    set tacc [expr {$rise eq "none" ? $fall : max($rise, $fall)}]
-    dict set transistors $each tacc $tacc
-    set error [expr {100.0 * abs([dict get $model $each] - $tacc) / $tacc}]
-    lappend errors $error
     set load [load_of $measured $each]
     puts [format "code %d: CLK to RWLR model %.3f, transistors %.3f ns; RWLR to SAE model %.3f, transistors %.3f ns;\
         SAE to Q model %.3f, transistors %s up and %.3f down ns" $each \
         [dict get $parameters clock_wordline] [ns [dict get $edges rwlr]] [expr {$offset + $slope * $load}] \
         [ns [expr {[dict get $edges sae] - [dict get $edges rwlr]}]] [dict get $parameters sae_q] \
-        [expr {$rise eq "none" ? "none (the 1 is not captured)" : [ns [expr {$rise - [dict get $edges sae]}]]}] \
+        [expr {$rise eq "none" ? "none" : [ns [expr {$rise - [dict get $edges sae]}]]}] \
         [ns [expr {$fall - [dict get $edges sae]}]]]
-    puts [format "code %d: CLK to Q model %s ns, transistors %s ns%s, error %.2f %%" $each \
-        [ns [dict get $model $each]] [ns $tacc] [expr {$rise eq "none" ? " (Q falling only)" : ""}] $error]
+    if {$rise eq "none"} {
+        puts [format "code %d: the transistors read the stored 1 wrong, so the code has no access time; Q falls %s ns\
+            after CLK, the model gives %s ns" $each [ns $fall] [ns [dict get $model $each]]]
+        continue
+    }
+    set tacc [expr {max($rise, $fall)}]
+    dict set transistors $each tacc $tacc
+    set error [expr {100.0 * abs([dict get $model $each] - $tacc) / $tacc}]
+    lappend errors $error
+    lappend timed $each
+    puts [format "code %d: CLK to Q model %s ns, transistors %s ns, error %.2f %%" $each \
+        [ns [dict get $model $each]] [ns $tacc] $error]
+}
+if {$code ni $timed} {
+    fail "the transistors read the stored 1 wrong at the chosen code $code"
 }
 
 for {set each 0} {$each < $trim::codes} {incr each} {
     puts "tacc_code${each}_ns = [ns [dict get $model $each]] model, CLK to Q at code $each"
 }
-foreach each $compared {
+foreach each $timed {
     puts "transistor_code${each}_ns = [ns [dict get $transistors $each tacc]] transistors, CLK to Q at code $each"
 }
 puts "trim_code = $code trim search at 27 C and 0.5 V"
 puts [format "tacc_error_pct = %.2f model against transistors, worst of codes %s" \
-    [tcl::mathfunc::max {*}$errors] [join $compared {, }]]
+    [tcl::mathfunc::max {*}$errors] [join $timed {, }]]
