@@ -72,18 +72,161 @@ The model gives the time from CLK rising to Q as the sum of four terms:
 
 :math:`t_{clock\,wordline}` runs from CLK rising to RWLR rising through the control and the kit row gate and
 driver. The second term is the time for RBLR to fall from VDD to the detector's trip point, where :math:`C_i` are
-the seven trim capacitors of the replica (62.7, 85.8, 114.1, 154.3, 205.1, 272.3 and 372.2 fF), switched in as a
-thermometer code. :math:`t_{SAE\,path}` is the detector and SAE driver, and :math:`t_{SAE\,Q}` the column's
-capture and output driver. With times in ns, capacitance in fF, current in uA and voltage in V the second term
-comes out in ns.
+the seven trim capacitors of the replica, switched in as a thermometer code. :math:`t_{SAE\,path}` is the
+detector and SAE driver, and :math:`t_{SAE\,Q}` the column's capture and output driver. With times in ns,
+capacitance in fF, current in uA and voltage in V the second term comes out in ns.
 
 Parameters
 ----------
 
-Each corner has its own set of parameters, taken at that corner's process, supply and temperature. The model
-holds defaults for tt and ss_cold. For another corner, or for other figures, a bench gives every parameter as a
-plusarg (`+flusram_corner=NAME` and `+flusram_NAME=VALUE` with the names below). The model stops if any is
-missing.
+Each corner has its own set of parameters, taken at that corner's process, supply and temperature. A bench
+gives them as plusargs: `+flusram_corner=NAME`, `+flusram_NAME=VALUE` with the names below, and
+`+flusram_trim_cap1` to `+flusram_trim_cap7` for the trim capacitors in fF. The model stops if any parameter is
+missing. The model bench gives every parameter at every corner from its own block simulations:
+
+.. list-table:: Block simulations of the model bench
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - Measured
+   * - clock_wordline
+     - periphery bench, read of row 0 at the chosen code
+     - CLK rising to RWLR rising
+   * - row_rise
+     - periphery bench, read of row 0
+     - RWLEN rising to RWL0 rising
+   * - row_fall
+     - periphery bench, write of row 15
+     - WWLEN falling to WWL15 falling
+   * - release_sae
+     - periphery bench, read of row 0
+     - PCHB falling to SAE falling
+   * - select
+     - periphery bench, write of row 15
+     - address latches open to the later of the new select rising and the old one falling
+   * - timer
+     - periphery bench, write of row 15
+     - WWL15 rising to WWLEN falling, less the control's own delay (clock_wordline less row_rise)
+   * - flip
+     - periphery bench, write of row 15
+     - WWL15 rising to the written cell's node at half supply
+   * - trim_cap1 to trim_cap7, mim_scale
+     - AC analysis at 1 MHz of the replica's seven cap_cmim, beside the periphery bench
+     - each capacitor at the corner, so mim_scale is 1
+   * - v_trip
+     - column deck of the trim procedure, DC sweep
+     - mean trip point of the two sense stages
+   * - i_replica
+     - column deck, codes 0 and 7
+     - (VDD - v_trip) over the slope of RWLR to SAE against the trim capacitance
+   * - sae_path, c_rblr
+     - periphery bench at the chosen code, and the slope above
+     - RWLR to SAE at the chosen code less the slope times that code's trim capacitance; c_rblr is 0
+   * - sae_q
+     - column deck, code 7
+     - SAE rising to Q of the stored 1 rising
+
+The periphery bench has the control, the decoder and the replica as transistors with the gate and wire loads
+of 16 columns, and the model bench runs it to the end of its first read. The column deck gives only the slope
+of RWLR to SAE, because its RWLR has a 2 ns edge and its copies of the other columns' capture clocks carry no
+SAE wiring. That put RWLR to SAE 28 ns early at ss_cold and 1.2 ns early at tt, as the failure note on the
+model's replica term describes. The detector's delay grows with the time RBLR takes to fall, so the slope
+holds it as well, and RBLR's own charge cannot be told apart from the detector and the SAE driver, which is
+why c_rblr is 0 and its time sits in sae_path. The figures below come from the runs named under Model bench.
+
+.. list-table:: Parameters given by the model bench
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - clock_wordline (ns)
+     - 11.03
+     - 115.22
+     - 4.10
+     - 6.07
+     - 36.93
+   * - row_rise (ns)
+     - 4.24
+     - 85.80
+     - 0.96
+     - 1.77
+     - 22.92
+   * - row_fall (ns)
+     - 3.48
+     - 52.65
+     - 0.90
+     - 1.53
+     - 16.23
+   * - trim capacitors, sum (fF)
+     - 1715.6
+     - 1885.6
+     - 1545.7
+     - 1545.7
+     - 1885.6
+   * - v_trip (mV)
+     - 223.2
+     - 201.3
+     - 245.3
+     - 205.4
+     - 243.8
+   * - slope of RWLR to SAE (ns/fF)
+     - 0.01396
+     - 0.14695
+     - 0.00374
+     - 0.00618
+     - 0.05124
+   * - i_replica (uA)
+     - 19.83
+     - 1.69
+     - 81.49
+     - 55.76
+     - 4.02
+   * - sae_path (ns)
+     - 5.44
+     - 69.54
+     - 1.53
+     - 2.88
+     - 15.80
+   * - sae_q (ns)
+     - 7.39
+     - 115.99
+     - 2.09
+     - 3.93
+     - 20.17
+   * - release_sae (ns)
+     - 4.49
+     - 23.80
+     - 1.89
+     - 2.82
+     - 8.93
+   * - select (ns)
+     - 9.74
+     - 75.39
+     - 3.72
+     - 5.86
+     - 21.06
+   * - timer (ns)
+     - 8.39
+     - 72.98
+     - 3.17
+     - 5.16
+     - 18.01
+   * - flip (ns)
+     - 2.33
+     - 39.94
+     - 0.56
+     - 1.17
+     - 6.95
+
+The model's own defaults for tt and ss_cold are earlier figures from the schematic periphery and replica
+benches, taken before the column and the replica were drawn, and the logic bench runs on them. They are kept
+because the traffic of the logic bench at ss_cold puts rising edges as little as 434 ns apart, and with the
+bench's ss_cold figures a read at code 5 gives Q 437 ns after CLK, so that Q changes after the next edge.
 
 .. list-table:: Defaults
    :header-rows: 1
@@ -152,7 +295,7 @@ delays are the ss_cold delays scaled by the ratio of CLK to RWL at the two corne
 since the periphery bench prints no other edge at tt. The control's own delay from CLK or SAE to an enable is
 clock_wordline less row_rise.
 
-.. list-table:: CLK to Q from the model (ns)
+.. list-table:: CLK to Q from the model with its defaults (ns)
    :header-rows: 1
 
    * - Code
@@ -183,8 +326,297 @@ clock_wordline less row_rise.
      - 325.38
      - 387.98
 
-These figures come from the model with its default parameters, as printed by `make logic`. They have not been
-compared with a transistor-level access time.
+These figures come from the model with its default parameters, as printed by `make logic`. The defaults' trim
+capacitors (62.7, 85.8, 114.1, 154.3, 205.1, 272.3 and 372.2 fF) are those of the replica before it was drawn.
+
+Model bench
+-----------
+
+The model bench (`benches/model.tcl`, row model_agreement) compares the model with the transistors on CLK to Q
+at half supply into 5 fF, as the access bench measures it, at every corner. It first runs the trim search at
+27 C and 0.5 V for the code of the die, then the block simulations above at the corner, then the model in
+Icarus with those parameters (`model/access_bench.sv`, in which every read returns the other word, so that all
+of Q moves, at each of the eight codes), and last the transistors at code 0, the chosen code and code 7.
+
+The transistor deck is the whole macro deck of the access bench, with the control, the decoder, the replica
+and columns 0 and 1 as transistors. Columns 2 to 15 keep only their loads on SAE (one copy of the capture flop
+and output driver drawn as fourteen fingers), PCHB, RWL and Q, with the extracted wiring of fourteen columns on
+each. Their cells, bitlines and write drivers are left out, since they hang on WWL, WE and DQ, which do not
+move in a read. The supply is up from the start and the cells hold their words as initial conditions. Column 0
+reads 0 with its flop set to 1 and column 1 reads 1 with its flop at 0, so one read moves Q both ways, and the
+slower edge is the access time. The columns' reset is held off for that, and the control alone gets RSTN.
+
+At code 0 every corner's nominal column reads its stored 1 wrong, because SAE rises before RBL has reached the
+sense stage's trip point. That code has no access time on the transistors, and only the falling edge of column
+0 moves. The bench prints its falling edge beside the model's figure and leaves it out of model_agreement,
+whose figure (tacc_error_pct) is the worst of the codes that read both values. The bench fails if the chosen
+code reads wrong.
+
+The figures below come from single runs, `signoff sim signoff/flusram.toml model --corner C`, on commit
+cc17748, with the extracted column and replica and the control, decoder and cell as schematics.
+
+.. list-table:: CLK to Q from the model, parameters from the model bench (ns)
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 23.86
+     - 25.12
+     - 26.75
+     - 28.95
+     - 31.79
+     - 35.63
+     - 40.80
+     - 47.81
+   * - ss_cold
+     - 300.75
+     - 315.26
+     - 334.16
+     - 359.62
+     - 392.46
+     - 436.83
+     - 496.66
+     - 577.83
+   * - ff_hot
+     - 7.72
+     - 8.02
+     - 8.41
+     - 8.95
+     - 9.63
+     - 10.56
+     - 11.80
+     - 13.50
+   * - fs_hot
+     - 12.88
+     - 13.38
+     - 14.03
+     - 14.91
+     - 16.05
+     - 17.57
+     - 19.64
+     - 22.43
+   * - sf_cold
+     - 72.89
+     - 77.96
+     - 84.55
+     - 93.42
+     - 104.88
+     - 120.35
+     - 141.21
+     - 169.52
+
+.. list-table:: Model against transistors, CLK to Q (ns, error in %)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model
+     - Transistors
+     - Error
+   * - tt
+     - 0
+     - 23.86
+     - stored 1 read wrong (Q falls at 21.98)
+     - not compared
+   * - tt
+     - 5 (chosen)
+     - 35.63
+     - 36.20
+     - 1.58
+   * - tt
+     - 7
+     - 47.81
+     - 47.85
+     - 0.07
+   * - ss_cold
+     - 0
+     - 300.75
+     - stored 1 read wrong (Q falls at 306.86)
+     - not compared
+   * - ss_cold
+     - 5 (chosen)
+     - 436.83
+     - 445.88
+     - 2.03
+   * - ss_cold
+     - 7
+     - 577.83
+     - 581.42
+     - 0.62
+   * - ff_hot
+     - 0
+     - 7.72
+     - stored 1 read wrong (Q falls at 7.16)
+     - not compared
+   * - ff_hot
+     - 4 (chosen)
+     - 9.63
+     - 9.82
+     - 1.93
+   * - ff_hot
+     - 7
+     - 13.50
+     - 13.67
+     - 1.28
+   * - fs_hot
+     - 0
+     - 12.88
+     - stored 1 read wrong (Q falls at 12.07)
+     - not compared
+   * - fs_hot
+     - 4 (chosen)
+     - 16.05
+     - 16.34
+     - 1.82
+   * - fs_hot
+     - 7
+     - 22.43
+     - 22.53
+     - 0.43
+   * - sf_cold
+     - 0
+     - 72.89
+     - stored 1 read wrong (Q falls at 63.40)
+     - not compared
+   * - sf_cold
+     - 5 (chosen)
+     - 120.35
+     - 122.16
+     - 1.48
+   * - sf_cold
+     - 7
+     - 169.52
+     - 168.67
+     - 0.50
+
+.. list-table:: Terms, model / transistors (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - CLK to RWLR
+     - RWLR to SAE
+     - SAE to Q (transistors rising and falling)
+   * - tt
+     - 0
+     - 11.03 / 11.01
+     - 5.45 / 4.84
+     - 7.39 / none and 6.12
+   * - tt
+     - 5
+     - 11.03 / 11.03
+     - 17.21 / 17.11
+     - 7.39 / 8.06 and 6.15
+   * - tt
+     - 7
+     - 11.03 / 11.04
+     - 29.39 / 28.75
+     - 7.39 / 8.07 and 6.16
+   * - ss_cold
+     - 0
+     - 115.22 / 115.17
+     - 69.54 / 65.93
+     - 115.99 / none and 125.76
+   * - ss_cold
+     - 5
+     - 115.22 / 115.43
+     - 205.63 / 204.65
+     - 115.99 / 121.01 and 125.80
+   * - ss_cold
+     - 7
+     - 115.22 / 115.43
+     - 346.63 / 340.14
+     - 115.99 / 121.04 and 125.85
+   * - ff_hot
+     - 0
+     - 4.10 / 4.10
+     - 1.53 / 1.54
+     - 2.09 / none and 1.51
+   * - ff_hot
+     - 4
+     - 4.10 / 4.10
+     - 3.44 / 3.44
+     - 2.09 / 2.27 and 1.51
+   * - ff_hot
+     - 7
+     - 4.10 / 4.10
+     - 7.30 / 7.29
+     - 2.09 / 2.28 and 1.51
+   * - fs_hot
+     - 0
+     - 6.07 / 6.06
+     - 2.88 / 2.61
+     - 3.93 / none and 3.39
+   * - fs_hot
+     - 4
+     - 6.07 / 6.07
+     - 6.05 / 5.97
+     - 3.93 / 4.30 and 3.39
+   * - fs_hot
+     - 7
+     - 6.07 / 6.07
+     - 12.44 / 12.17
+     - 3.93 / 4.29 and 3.40
+   * - sf_cold
+     - 0
+     - 36.93 / 36.94
+     - 15.79 / 14.10
+     - 20.17 / none and 12.37
+   * - sf_cold
+     - 5
+     - 36.93 / 36.99
+     - 63.25 / 63.83
+     - 20.17 / 21.34 and 12.40
+   * - sf_cold
+     - 7
+     - 36.93 / 36.99
+     - 112.42 / 110.29
+     - 20.17 / 21.39 and 12.46
+
+CLK to RWLR agrees within 0.25 ns at every corner. RWLR to SAE follows the transistors within 1.3% at the chosen
+code, where its level is set, and within 2.3% at code 7. It runs long there (6.5 ns at ss_cold), because RWLR to
+SAE grows less than linearly with the trim capacitance and the line through the chosen code has the slope
+between codes 0 and 7. SAE to Q carries most of the remaining error. The column deck's output drives a kit
+inverter instead of 5 fF and only its rising edge moves, so its SAE to Q is 0.7 ns short of the rising edge on
+the transistors at tt and 5 ns short at ss_cold, where the falling edge is 4.8 ns later still. At ss_cold SAE
+to Q is 121 to 126 ns on the transistors, so Q of a read at code 5 comes 446 ns after CLK, 54 ns before the
+next edge.
+
+.. list-table:: CPU time of the model bench, one run a corner
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - Sum
+   * - CPU (s)
+     - 184
+     - 215
+     - 168
+     - 188
+     - 189
+     - 945
+
+The trim search takes about a minute of each run, the periphery bench and the column deck about 30 s and 35 s,
+and the three transistor reads 50 to 90 s. The five runs take 15.7 CPU-minutes, against the 10 that the CI
+budget allows this bench.
+
+The planted fault replica_trim_bit gives the decode gate of thermometer bit t6 the inputs of t5, in the
+schematic and the layout of the replica, so that the sixth trim capacitor is switched in from code 5 on. The
+replica bench at tt then gives the same RWLR to SAE at codes 5 and 6 (21.56 ns) and replica_step_min fails
+with a step of 1.00. The model bench on the same copy at tt moves every model figure up by 5.0 ns (35.63 to
+40.63 ns at code 5), and model_agreement rises from 1.58% to 10.5% (code 7), still within its limit.
 
 Storage and timing of a cycle
 -----------------------------
