@@ -489,8 +489,8 @@ Trim code
 
 In normal operation TRIM carries the code that the trim procedure chose on the die, and it must not change
 while the macro runs. The procedure runs at 27 C and 0.5 V. It reads one column with a stand-in for the
-weakest of 256 cells as its stored 1, steps the code up from 0 until both values read with at least 60 mV,
-adds one code of guard, and confirms the choice with a checkerboard march of the whole macro. It accepts codes
+weakest of 256 cells as its stored 1, finds the lowest code (the earliest sense-enable) at which both values
+read with at least 60 mV, adds one code of guard, and confirms the choice with a checkerboard march of the whole macro. It accepts codes
 0 to 5 only.
 
 Of 50 mismatch samples of the tt process, 7 chose code 4 and 43 code 5, and all 50 samples of the ss process

@@ -25,4 +25,6 @@ passes 0.39 V at 30 ns, Q is low by 30 ns and S by 40 ns.
 Status
 ------
 
-Fixed on commit 73638ec. The population records whether any sample still fails this way.
+Fixed on commit 73638ec. The population records whether any sample still fails this way. Later the trim deck
+lost its reset pulse altogether: every capture flop starts cleared from an initial condition on the node that
+RSTN pulls up, and RSTN stays high (scripts/trim.tcl).

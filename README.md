@@ -74,8 +74,9 @@ starts from the checkerboard as initial conditions and writes and reads the inve
 
 The replica's steps are judged on the whole time from RWLR rising to SAE rising. Codes 0 to 5 complete
 back-to-back reads at 2 MHz at ss_cold, and codes 6 and 7 serve slower clocks. The search reads a stand-in for
-the weakest of 256 cells as its stored 1, takes the code after the first that passes, and rejects a die whose
-code would be 6 or 7. A nominal die takes code 5 at tt and ss_cold and code 4 at ff_hot (doc/failures/trim-fast-die-rejected.rst).
+the weakest of 256 cells as its stored 1, takes the code after the lowest that passes, and rejects a die whose
+code would be 6 or 7. It reads codes 3 to 5 first (2 to 4 on ff and fs dies) and steps down until a code fails,
+which finds the same lowest passing code as stepping up from code 0, since a lower code only moves SAE earlier. A nominal die takes code 5 at tt and ss_cold and code 4 at ff_hot (doc/failures/trim-fast-die-rejected.rst).
 
 The flow rows judge the control RTL after the stock OpenROAD flow for ihp-sg13g2 with kit cells, timed on the
 flow's OpenRCX extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5% derate. The
@@ -116,6 +117,8 @@ On a machine with the tools below and the kit under PDK_ROOT:
     make layout     # build/gds/flusram_column.gds, the drawn column
     make logic      # the control RTL inside the model in Icarus: seeded traffic and the reset test
     make flow       # the control RTL through the stock OpenROAD flow, routed, with its violations and slack
+    make vectors    # one vector list on the control RTL and on the control and decoder netlists, edge orders compared
+    make plots      # the datasheet's plots from the replica and column bench runs under build/signoff
 
 `make signoff` runs `signoff run signoff/flusram.toml`, every row at every corner, and `.ci/run` is the
 continuous-integration job (packages, tests, every configuration in signoff/, the pending list and the wall
@@ -131,7 +134,7 @@ time). `make devices` writes the device facts of doc/devices.rst.
 | GNU make | entry points |
 | KLayout with the kit's PCells, Magic and netgen | the column layout, its DRC, LVS and extraction (through signoff) |
 | signoff | the project's sign-off, on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
-| gnuplot | the plot of `make devices` only, not used in CI |
+| gnuplot (Debian's gnuplot-nox) | the plots of `make devices` and `make plots`, not used in CI |
 | Icarus Verilog 13 (iverilog, vvp) | the model and the control RTL in the logic bench |
 | Yosys with read_slang | `make synth`, the control RTL's synthesis check, and the flow's synthesis |
 | OpenROAD and OpenROAD-flow-scripts under FLOW_HOME (platform ihp-sg13g2) | the control RTL through the stock flow (flow bench), with KLayout for its GDS and DRC |
@@ -166,6 +169,7 @@ trtol 1 (doc/failures/macro-timestep.rst). `make population` and `make crossings
 
 ## Documents
 
+- doc/datasheet.rst: the macro's datasheet, with its timing, currents, trim codes, margins and the drawn column
 - doc/design_review.rst: the cases found in the plan, their fixes and the run that covers each
 - doc/devices.rst: sg13_lv device facts at 0.5 V, which the sizes cite
 - doc/model.rst: the control RTL, the macro model, its parameters and the logic bench
