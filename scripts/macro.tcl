@@ -16,8 +16,6 @@ namespace eval macro {
     # time after the supply ramp over which the step stays short
     variable settle 300e-9
     variable source_ohms 2000
-    variable supply_ohms 5
-    variable bypass 1e-9
     variable load 5e-15
 
     # largest step: with itl4 100 and a 0.01 fF shunt on every node a 20 ns step carried the marches at
@@ -150,8 +148,6 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     variable hold
     variable after_fall
     variable power_up
-    variable supply_ohms
-    variable bypass
     variable load
     variable edge
     variable reset_release
@@ -206,8 +202,10 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         "* the whole macro runs 3.5 times faster at reltol 1e-3 than at 1e-4, and reads only logic levels and edges;" \
         "* at the default abstol and vntol the solver stops where all four address latches flip together, and at" \
         "* the default trtol at edges that move many nodes at once (the array settling after the supply ramp, SAE" \
-        "* rising into 16 columns at ss_cold)" \
-        ".option itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 cshunt=1e-17 trtol=1 klu" \
+        "* rising into 16 columns at ss_cold); chgtol stays at its default, since 1e-15 took twice the time points" \
+        "* in every cycle and 1e-13 stopped reads at ss_cold and sf_cold; trapezoidal integration takes 20% fewer" \
+        "* Newton iterations than gear here" \
+        ".option method=trap itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-17 trtol=1 klu" \
         ".include $netlist"]
     if {![netlist $netlist]} {
         lappend text ".include cells/flusram_column.spice"
@@ -241,9 +239,9 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     } else {
         set points [ramp_points $supply]
     }
-    # the bypass capacitor stands for the decoupling beside the macro; a bare 5 ohm node stops the solver
-    lappend text "vsupply vdd_src 0 pwl([join [lmap value $points {format %.4e $value}]])" "rsupply vdd_src vdd $supply_ohms" \
-        "cbypass vdd 0 $bypass" ""
+    # the source drives the supply node itself; behind 5 ohm and a 1 nF bypass the solver stopped on that node
+    # in reads at sf_cold, at whichever step size
+    lappend text "vsupply vdd 0 pwl([join [lmap value $points {format %.4e $value}]])" ""
 
     # pins
     set pins [list CLK RSTN CEN WEN]
