@@ -54,3 +54,47 @@ at the cost of about 40% more iterations.
 The march runs as two decks side by side, so that its wall time is half. The first half powers up and writes and
 reads the checkerboard, and the second starts from the checkerboard as initial conditions with the supply
 already up, then writes and reads the inverse.
+
+Cost, and the supply node
+-------------------------
+
+The fixed options made a march cost about 52 CPU-minutes at tt (two decks), which does not fit the CI budget.
+Cut decks of the power-up and five write cycles at tt showed where the steps went: with chgtol 1e-15 every cycle
+took about 380 time points, with the default chgtol (1e-14) 200, and with 1e-13 96. The power-up took about 1,100
+in each case. Trapezoidal integration took 15% fewer Newton iterations than gear on the same cut deck.
+
+Whole marches then showed which of these hold:
+
+.. list-table:: Whole marches on commit 9d6a61e and its working tree (`signoff sim ... march --corner C -j 2`)
+   :header-rows: 1
+
+   * - Options
+     - tt
+     - ss_cold
+     - sf_cold
+     - fs_hot, ff_hot
+   * - gear, chgtol 1e-14, 5 ohm and 1 nF supply
+     - 512, 34 CPU-min
+     - 512, 34.5 CPU-min
+     - stopped at 9.07 us and 15.59 us
+     - not run
+   * - gear, chgtol 1e-13, 5 ohm and 1 nF supply
+     - not run
+     - stopped at 1.23 us
+     - stopped at 9.09 us
+     - not run
+   * - trapezoidal, chgtol 1e-14, 5 ohm and 1 nF supply
+     - not run
+     - 512, 26.7 CPU-min
+     - second deck stopped at 9.56 us
+     - 512 and 512, 26 CPU-min each
+
+Every sf_cold stop came in a read, 20 to 90 ns after CLK rose, with "trouble with node vdd" and the step cut down
+to 2.5e-20 s. The second sf_cold deck cut at 10 us then ran through its 9.56 us read with the source driving the
+supply node directly (no 5 ohm, no bypass), trapezoidal and chgtol 1e-14, in 14,187 Newton iterations. With the
+5 ohm supply it still stopped with abstol 1e-9 (at 9.02 us), and ran through only with chgtol 1e-15 (25,713
+iterations).
+
+Fix: the macro decks take the default chgtol and trapezoidal integration, and the supply source drives the
+supply node itself. The supply's resistance and decoupling belong to the chip, and no macro row depends on them.
+The CI run of the commit that made this change records whether every deck at every corner ran through.
