@@ -65,7 +65,7 @@ in each case. Trapezoidal integration took 15% fewer Newton iterations than gear
 
 Whole marches then showed which of these hold:
 
-.. list-table:: Whole marches on commit 9d6a61e and its working tree (`signoff sim ... march --corner C -j 2`)
+.. list-table:: Whole marches on the working trees of commits bf0db96 to 9d6a61e, whose macro decks differ only in these options (`signoff sim ... march --corner C -j 2`, extracted column and replica)
    :header-rows: 1
 
    * - Options
