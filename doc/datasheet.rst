@@ -155,7 +155,7 @@ Power-up and reset
 
 RSTN must be held low while the supply ramps up and for at least one clock period after VDD is within its
 range, with CLK low. RSTN must rise while CLK is low. Every macro testbench ramps the supply from 0 V to VDD
-in 200 ns through 5 ohm with 1 nF beside the macro, releases RSTN 500 ns after the end of the ramp, and gives
+in 200 ns from a source on the macro's supply pin, releases RSTN 500 ns after the end of the ramp, and gives
 the first rising edge of CLK 300 ns after that.
 
 After reset Q is 0, every wordline and enable is low, and the bitlines are precharged. The contents of the
