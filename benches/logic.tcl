@@ -11,12 +11,10 @@ file mkdir $dir
 
 set design [list [file join $root rtl flusram_ctrl.sv] [file join $root model flusram.sv]]
 
-# ss_cold runs with its own hold time and codes 0 to 5 only, since 6 and 7 serve slower clocks there;
-# it never reads twice in a row, because SAE of a read is still high at the next rising edge (open)
+# ss_cold runs with its own hold time and codes 0 to 5 only, since 6 and 7 serve slower clocks there
 set runs {
     traffic_tt traffic {+seed=1 +cycles=4000}
-    traffic_ss_cold traffic {+flusram_corner=ss_cold +seed=2 +cycles=1000 +hold=200 +read_after_read=0
-        +resets_per_thousand=0 +last_code=5}
+    traffic_ss_cold traffic {+flusram_corner=ss_cold +seed=2 +cycles=1000 +hold=200 +last_code=5}
     reset reset {}
 }
 

@@ -22,7 +22,6 @@ module logic_traffic;
   int  draws;
   int  cycles = 4000;
   real hold = 20.0;
-  bit  read_after_read = 1'b1;
   int  resets_per_thousand = 10;
   int  last_code = 7;
 
@@ -136,15 +135,13 @@ module logic_traffic;
   endtask
 
   // one clock period from a falling edge: the operation's inputs 5 ns after it, the rising edge,
-  // unrelated inputs once the hold time has passed, and a reset pulse if asked for
+  // unrelated inputs once the hold time has passed, and a reset pulse if asked for. The low phase
+  // makes up the period of the high phase before it, so that rising edges stay one period apart
+  real last_high = 250.0;
+
   task automatic cycle(input operation_t next, input logic [3:0] row, input logic [15:0] word, input real high,
                        input real reset_at = -1.0);
-    real low = PERIOD - high;
-
-    // SAE of a read at ss_cold is still high at the next rising edge (the open failure on sense-enable
-    // recovery), so where read_after_read is off a deselected cycle separates two reads
-    if (!read_after_read && next == READ && (operation == READ || reset_seen))
-      cycle(DESELECT, row, 'x, 250.0);
+    real low = PERIOD - last_high;
 
     #5.0;
     CEN = next == DESELECT;
@@ -183,6 +180,7 @@ module logic_traffic;
     join_none
     #(high);
     CLK = 1'b0;
+    last_high = high;
   endtask
 
   task automatic write(input logic [3:0] row, input logic [15:0] word);
@@ -196,6 +194,19 @@ module logic_traffic;
   task automatic deselect(input logic [3:0] row);
     cycle(DESELECT, row, 'x, 250.0);
   endtask
+
+  // clock
+  real rose = -1.0;
+
+  always @(posedge CLK) begin
+    if (rose >= 0.0 && ($realtime - rose < PERIOD - 0.001 || $realtime - rose > PERIOD + 0.001))
+      fail($sformatf("rising edges %0.3f ns apart", $realtime - rose));
+    rose = $realtime;
+  end
+
+  always @(negedge CLK)
+    if (rose >= 0.0 && ($realtime - rose < 200.0 || $realtime - rose > 300.0))
+      fail($sformatf("high phase of %0.3f ns", $realtime - rose));
 
   // activity
   for (genvar row = 0; row < 16; row++) begin : lines
@@ -249,7 +260,6 @@ module logic_traffic;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("hold=%f", hold));
-    void'($value$plusargs("read_after_read=%d", read_after_read));
     void'($value$plusargs("resets_per_thousand=%d", resets_per_thousand));
     void'($value$plusargs("last_code=%d", last_code));
     draws = seed;
@@ -273,7 +283,9 @@ module logic_traffic;
     #9.0 CLK = 1'b0;
     TRIM = 3'd5;
     deselect(0);
-    #100.0 RSTN = 1'b1;
+    fork
+      #100.0 RSTN = 1'b1;
+    join_none
     deselect(0);
     expected = '0;
     running = 1'b1;

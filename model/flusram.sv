@@ -49,7 +49,7 @@ module flusram #(
   real v_trip;
   real c_rblr;
   real mim_scale;
-  real trim_cap [0:6] = '{62.7, 85.8, 114.1, 154.3, 205.1, 272.3, 372.2};
+  real trim_cap [0:6];
 
   // sense-enable and capture
   real sae_path;
@@ -82,20 +82,11 @@ module flusram #(
   endfunction
 
   // corner parameters
-  // tt and ss_cold come from the schematic periphery and replica benches. CLK to RWLR is CLK to SAE
-  // less RWLR to SAE at code 5, because RWLR, not RWL, starts the replica. A fit of RWLR to SAE at
-  // the eight codes against the trim capacitance (least squares of the relative error, within 2.5%
-  // at every code) gives i_replica from its slope and sae_path from its offset. RBLR's own charge
-  // cannot be told apart from the SAE path in that fit, so c_rblr is zero and its time sits in
-  // sae_path. v_trip is the sense stage's design point at tt.
-  // The periphery bench prints only CLK to RWL at tt (11.2 ns against 119 ns at ss_cold), so the
-  // other tt edges are the ss_cold edges scaled by that ratio.
+  // tt and ss_cold are the figures that the model bench fitted at those corners on the extracted
+  // column and replica; any other corner must get every parameter as a plusarg
   task automatic load_corner(input string name);
-    real typical_over_slow = 11.2 / 119.0;
-    real slow_control = 263.0 - 135.8 - 86.0;
-
     vdd = -1.0;
-    temperature = -1.0;
+    temperature = -1000.0;
     clock_wordline = -1.0;
     row_rise = -1.0;
     row_fall = -1.0;
@@ -103,6 +94,7 @@ module flusram #(
     v_trip = -1.0;
     c_rblr = -1.0;
     mim_scale = -1.0;
+    trim_cap = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
     sae_path = -1.0;
     sae_q = -1.0;
     release_sae = -1.0;
@@ -113,55 +105,41 @@ module flusram #(
     if (name == "tt") begin
       vdd = 0.50;
       temperature = 27.0;
-      clock_wordline = 23.9 - 12.40;
-      row_rise = 86.0 * typical_over_slow;
-      row_fall = 53.0 * typical_over_slow;
-
-      // RWLR to SAE from 3.13 ns at code 0 to 21.34 ns at code 7, slope 0.014744 ns/fF
-      mim_scale = 1.0;
-      v_trip = 0.22;
-      i_replica = mim_scale * (vdd - v_trip) / 0.014744;
+      clock_wordline = 11.027;
+      row_rise = 4.244;
+      row_fall = 3.478;
+      i_replica = 19.829;
+      v_trip = 0.223195;
       c_rblr = 0.0;
-      sae_path = 3.195;
-
-      // not simulated yet: the design target of capture and Q at tt
-      sae_q = 3.0;
-      release_sae = (744.0 - 427.0) * typical_over_slow;
-      select = 92.0 * typical_over_slow;
-      timer = (102.0 - slow_control) * typical_over_slow;
-      flip = (102.0 + 53.0) / 3.9 * typical_over_slow;
+      mim_scale = 1.0;
+      trim_cap = '{89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51};
+      sae_path = 5.4446;
+      sae_q = 7.390;
+      release_sae = 4.488;
+      select = 9.740;
+      timer = 8.388;
+      flip = 2.335;
     end else if (name == "ss_cold") begin
       vdd = 0.45;
       temperature = 0.0;
-      clock_wordline = 263.0 - 135.8;
-      // enable to RWL rising, and WWLEN falling to WWL low
-      row_rise = 86.0;
-      row_fall = 53.0;
-
-      // RWLR to SAE from 30.4 ns at code 0 to 239.4 ns at code 7, slope 0.16820 ns/fF; the MIM
-      // capacitors are 10% larger than at tt (note on short trim steps)
-      mim_scale = 1.10;
-      v_trip = 0.22;
-      i_replica = mim_scale * (vdd - v_trip) / 0.16820;
+      clock_wordline = 115.218;
+      row_rise = 85.802;
+      row_fall = 52.653;
+      i_replica = 1.69249;
+      v_trip = 0.201293;
       c_rblr = 0.0;
-      sae_path = 30.85;
-
-      // not simulated yet: the tt target times the 5.6 slow-down of an l = 0.3 um inverter
-      sae_q = 3.0 * 12.4 / 2.2;
-      // PCHB falling to SAE falling (note on sense-enable recovery), measured before the precharge
-      // cleared the SAE driver directly
-      release_sae = 744.0 - 427.0;
-      // address latches open to the next select settled
-      select = 92.0;
-      // WWL rising to WWLEN falling, less the control's own share
-      timer = 102.0 - slow_control;
-      // the write timer gives the cell 3.9 times its flip time with WWL high
-      flip = (102.0 + 53.0) / 3.9;
+      mim_scale = 1.0;
+      trim_cap = '{98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42};
+      sae_path = 69.5413;
+      sae_q = 115.988;
+      release_sae = 23.796;
+      select = 75.389;
+      timer = 72.983;
+      flip = 39.939;
     end
   endtask
 
-  // a model bench sets any parameter from its own block simulations, and every one of them for a
-  // corner that has no defaults here
+  // plusargs of a bench override the defaults
   task automatic override();
     void'($value$plusargs("flusram_vdd=%f", vdd));
     void'($value$plusargs("flusram_temperature=%f", temperature));
@@ -195,6 +173,9 @@ module flusram #(
         || sae_q < 0.0 || release_sae < 0.0 || select < 0.0 || timer < 0.0 || flip < 0.0
         || control() < 0.0)
       $fatal(1, "flusram model: corner %s lacks a parameter", corner);
+    for (int step = 0; step < 7; step++)
+      if (trim_cap[step] <= 0.0)
+        $fatal(1, "flusram model: corner %s lacks trim capacitor %0d", corner, step + 1);
     control_delay = control();
     $display("flusram model, %s at %0.2f V and %0.0f C: CLK to Q by trim code", corner, vdd, temperature);
     for (int code = 0; code < 8; code++)

@@ -44,7 +44,7 @@ proc icarus::run {image args} {
 proc icarus::result {text name} {
     set values {}
     foreach line [split $text \n] {
-        if {[regexp "^result [string map {. \\.} $name](\\s.*)?$" $line -> value]} {
+        if {[regexp {^result (\S+)(\s.*)?$} $line -> found value] && $found eq $name} {
             lappend values [string trim $value]
         }
     }
@@ -65,7 +65,7 @@ proc icarus::result {text name} {
 proc icarus::value {text name} {
     set values {}
     foreach line [split $text \n] {
-        if {[regexp "^value [string map {. \\.} $name](\\s.*)?$" $line -> value]} {
+        if {[regexp {^value (\S+)(\s.*)?$} $line -> found value] && $found eq $name} {
             lappend values [string trim $value]
         }
     }

@@ -50,6 +50,76 @@ test result-7 {an empty text fails} -body {
     icarus::result [case_text empty.txt] failures
 } -returnCodes error -match glob -result {*no result failures*}
 
+# values
+
+test value-1 {reads a value of the model} -body {
+    set text [case_text values.txt]
+    list [icarus::value $text access_code0] [icarus::value $text access_code5]
+} -result {23.862 35.626}
+
+test value-2 {integers, signs, exponents and bare points} -body {
+    set text [case_text values.txt]
+    lmap name {plain signed exponent leading trailing positive} {icarus::value $text $name}
+} -result {7.0 -0.0025 1500.0 0.25 12.0 4.0}
+
+test value-3 {more than one space before the number} -body {
+    icarus::value [case_text values.txt] spaced
+} -result 6.5
+
+test value-4 {a dot in the name is a dot} -body {
+    set text [case_text values.txt]
+    list [icarus::value $text with.dot] [icarus::value $text withxdot]
+} -result {1.0 2.0}
+
+test value-5 {a name that begins another is not taken for it} -body {
+    icarus::value [case_text values.txt] prefix
+} -returnCodes error -match glob -result {*no value prefix*}
+
+test value-6 {brackets in the name are taken as they stand} -body {
+    icarus::value [case_text values.txt] bit\[0\]
+} -result 3.5
+
+test value-7 {carriage returns are dropped} -body {
+    icarus::value [case_text values_crlf.txt] carriage
+} -result 4.25
+
+test value-8 {a missing value fails} -body {
+    icarus::value [case_text values.txt] access_code7
+} -returnCodes error -match glob -result {*no value access_code7*}
+
+test value-9 {a value given twice fails} -body {
+    icarus::value [case_text values.txt] twice
+} -returnCodes error -match glob -result {*appears 2 times*}
+
+test value-10 {an indented line is not a value} -body {
+    icarus::value [case_text values.txt] indented
+} -returnCodes error -match glob -result {*no value indented*}
+
+test value-11 {a number with its unit fails} -body {
+    icarus::value [case_text values.txt] unit
+} -returnCodes error -match glob -result {*unit is not a number: '12ns'}
+
+test value-12 {a number followed by a word fails} -body {
+    icarus::value [case_text values.txt] words
+} -returnCodes error -match glob -result {*words is not a number: '1.5 ns'}
+
+test value-13 {an empty value fails} -body {
+    icarus::value [case_text values.txt] empty
+} -returnCodes error -match glob -result {*empty is not a number: ''}
+
+test value-14 {nan and hexadecimal fail} -body {
+    set text [case_text values.txt]
+    list [catch {icarus::value $text word}] [catch {icarus::value $text hexadecimal}]
+} -result {1 1}
+
+test value-15 {a result line is not a value} -body {
+    icarus::value [case_text values.txt] failures
+} -returnCodes error -match glob -result {*no value failures*}
+
+test value-16 {an empty text fails} -body {
+    icarus::value [case_text empty.txt] access_code0
+} -returnCodes error -match glob -result {*no value access_code0*}
+
 # simulation
 
 test run-1 {a testbench with a known count} -constraints icarus -body {
