@@ -248,120 +248,71 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 1.17
      - 6.95
 
-The model's own defaults for tt and ss_cold are earlier figures from the schematic periphery and replica
-benches, taken before the column and the replica were drawn, and the logic bench runs on them. They are kept
-because the traffic of the logic bench at ss_cold puts rising edges as little as 434 ns apart, and with the
-bench's ss_cold figures a read at code 5 gives Q 437 ns after CLK, so that Q changes after the next edge.
+The model holds defaults for tt and ss_cold, on which the logic bench runs. They are the figures that the model
+bench passed to Icarus in its runs at tt and ss_cold on commit cc17748, with the extracted column and replica
+and the control, decoder and cell as schematics (the runs named under Model bench). With them the model gives
+the tt and ss_cold rows of CLK to Q from the model under Model bench. Any other corner must get every
+parameter, the trim capacitors included, as plusargs.
 
-.. list-table:: Defaults
+.. list-table:: Defaults, model bench on commit cc17748, extracted column and replica
    :header-rows: 1
 
    * - Parameter
      - tt
      - ss_cold
-     - Source
    * - vdd (V), temperature (C)
      - 0.50, 27
      - 0.45, 0
-     - corner
    * - clock_wordline (ns)
-     - 11.50
-     - 127.2
-     - CLK to SAE less RWLR to SAE at code 5
+     - 11.027
+     - 115.218
    * - row_rise, row_fall (ns)
-     - 8.09, 4.99
-     - 86, 53
-     - enable to RWL rising, WWLEN falling to WWL low
+     - 4.244, 3.478
+     - 85.802, 52.653
    * - i_replica (uA)
-     - 18.99
-     - 1.504
-     - slope of RWLR to SAE against trim capacitance
+     - 19.829
+     - 1.69249
    * - v_trip (V)
-     - 0.22
-     - 0.22
-     - design point of the sense stage at tt
-   * - c_rblr (fF)
-     - 0
-     - 0
-     - included in sae_path
-   * - mim_scale
-     - 1.00
-     - 1.10
-     - MIM capacitance against tt
+     - 0.223195
+     - 0.201293
+   * - c_rblr (fF), mim_scale
+     - 0, 1
+     - 0, 1
+   * - trim_cap1 to trim_cap7 (fF)
+     - 89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51
+     - 98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42
    * - sae_path (ns)
-     - 3.195
-     - 30.85
-     - offset of RWLR to SAE against trim capacitance
+     - 5.4446
+     - 69.5413
    * - sae_q (ns)
-     - 3.0
-     - 16.9
-     - design target at tt, not simulated, and at ss_cold that target times the 5.6 slow-down of an
-       l = 0.3 um inverter
+     - 7.390
+     - 115.988
    * - release_sae (ns)
-     - 29.8
-     - 317
-     - PCHB falling to SAE falling, before the precharge cleared the SAE driver directly
+     - 4.488
+     - 23.796
    * - select (ns)
-     - 8.66
-     - 92
-     - address latches open to the next row select settled
+     - 9.740
+     - 75.389
    * - timer (ns)
-     - 5.72
-     - 60.8
-     - WWL rising to WWLEN falling, less the control's own share
+     - 8.388
+     - 72.983
    * - flip (ns)
-     - 3.74
-     - 39.7
-     - a wordline pulse of 3.9 times the flip time
+     - 2.335
+     - 39.939
 
-The ss_cold figures and CLK to RWL at tt come from the schematic periphery bench, and RWLR to SAE by code from
-the schematic replica bench. Each code's RWLR to SAE lies within 2.5% of the fit at both corners. The other tt
-delays are the ss_cold delays scaled by the ratio of CLK to RWL at the two corners (11.2 ns against 119 ns),
-since the periphery bench prints no other edge at tt. The control's own delay from CLK or SAE to an enable is
-clock_wordline less row_rise.
-
-.. list-table:: CLK to Q from the model with its defaults (ns)
-   :header-rows: 1
-
-   * - Code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - tt
-     - 17.70
-     - 18.62
-     - 19.88
-     - 21.57
-     - 23.84
-     - 26.87
-     - 30.88
-     - 36.37
-   * - ss_cold
-     - 174.96
-     - 185.51
-     - 199.94
-     - 219.13
-     - 245.08
-     - 279.58
-     - 325.38
-     - 387.98
-
-These figures come from the model with its default parameters, as printed by `make logic`. The defaults' trim
-capacitors (62.7, 85.8, 114.1, 154.3, 205.1, 272.3 and 372.2 fF) are those of the replica before it was drawn.
+The control's own delay from CLK or SAE to an enable is clock_wordline less row_rise, 6.78 ns at tt and
+29.42 ns at ss_cold.
 
 Model bench
 -----------
 
-The model bench (`benches/model.tcl`, row model_agreement) compares the model with the transistors on CLK to Q
-at half supply into 5 fF, as the access bench measures it, at every corner. It first runs the trim search at
-27 C and 0.5 V for the code of the die, then the block simulations above at the corner, then the model in
-Icarus with those parameters (`model/access_bench.sv`, in which every read returns the other word, so that all
-of Q moves, at each of the eight codes), and last the transistors at code 0, the chosen code and code 7.
+The model bench (`benches/model.tcl`, row model_agreement) compares the model with the transistors on CLK to Q at
+half supply into 5 fF, as the access bench measures it, at every corner. It first runs the trim search at 27 C and
+0.5 V for the code of the die, then the block simulations above at the corner, then the model in Icarus with those
+parameters (`model/access_bench.sv`, in which every read returns the other word, so that all of Q moves, at each
+of the eight codes), and last the transistors at code 0, the chosen code and code 7. Its netlist reading, edge
+measurements and fit are in scripts/model.tcl, which `make test` runs on self-made netlists and records
+(tests/model.test).
 
 The transistor deck is the whole macro deck of the access bench, with the control, the decoder, the replica
 and columns 0 and 1 as transistors. Columns 2 to 15 keep only their loads on SAE (one copy of the capture flop
@@ -663,22 +614,24 @@ Verilog and runs three simulations:
   and reads at every trim code follow. The random cycles mix reads, writes and deselected cycles with random
   data, clock high phases of 200 to 300 ns and RSTN pulses in about one cycle in a hundred.
 - The same traffic at ss_cold timing (seed 2, 1,000 random cycles), with inputs changed 200 ns after each
-  rising edge, no RSTN pulse but the one of the vector list, and codes 0 to 5. A deselected cycle separates two
-  reads, because SAE of a read is still high at the next rising edge there (see Sense-enable still high at the
-  next read at ss_cold).
+  rising edge, high phases of 220 to 300 ns so that they still change while CLK is high, and codes 0 to 5.
+  Codes 6 and 7 are left out because their SAE falls after the next rising edge there (516 and 597 ns after
+  CLK in the model). At code 5 SAE falls 456 ns after CLK, so reads follow reads as at tt.
 - A reset test. Every pin is unknown at power-up, RSTN goes low 1 ns later, the clock is unknown for 400 ns
   and then runs for two periods, and RSTN rises in a low phase. The pins stay unknown wherever the operation
   allows it (A, WEN and D in deselected cycles, D in reads), and a second reset is applied with every other pin
   unknown.
 
-Inputs change 5 ns after each falling edge and again, to random values, once the hold time has passed after
-each rising edge. The traffic is checked against a reference memory. Each cycle must raise only its own
-wordline, once, and SAE once in a read. Q must change at most once in a read, never in a write or a deselected
-cycle, and must equal the reference at the end of each cycle. CLK to Q of each read must agree with the model's
-sum above within 10 ps. At all times PCHB must be high while a read wordline is up and WE high while a write
-wordline is up, at most one wordline may be up, and PA, PB and DQ must not move while CLK or an enable is high.
-A cycle cut by RSTN is judged only on its wordline and on Q being cleared, because a cut cycle can raise its
-wordline briefly after WE or PCHB has dropped, as the netlist does, and its word is left unknown.
+The clock period is 500 ns at both timings. Each low phase makes up the period of the high phase before it, so the
+rising edges are exactly 500 ns apart while the high phases vary. Inputs change 5 ns after each falling edge and
+again, to random values, once the hold time has passed after each rising edge. The traffic is checked against a
+reference memory, and any period other than 500 ns or high phase outside 200 to 300 ns counts as a failure. Each
+cycle must raise only its own wordline, once, and SAE once in a read. Q must change at most once in a read, never
+in a write or a deselected cycle, and must equal the reference at the end of each cycle. CLK to Q of each read must
+agree with the model's sum above within 10 ps. At all times PCHB must be high while a read wordline is up and WE
+high while a write wordline is up, at most one wordline may be up, and PA, PB and DQ must not move while CLK or an
+enable is high. A cycle cut by RSTN is judged only on its wordline and on Q being cleared, because a cut cycle can
+raise its wordline briefly after WE or PCHB has dropped, as the netlist does, and its word is left unknown.
 
 The reset test counts, after RSTN first rises, every bit of Q, of WE, WWLEN, RWLEN, PCHB, SAE and RWLR and of
 every wordline that is ever unknown on a 1 ns grid (unknown_outputs). Its reads count as failures like those of
@@ -696,17 +649,17 @@ the traffic.
      - 21,867
      - 0
    * - traffic, ss_cold timing
-     - 1,412 (491 reads, 457 writes, 464 deselected, 1 RSTN pulse)
-     - 7,380
+     - 1,169 (486 reads, 471 writes, 212 deselected, 9 RSTN pulses)
+     - 6,133
      - 0
    * - reset test
      - 43
      - 20
      - 0, and 0 of 54 outputs unknown
 
-The results come from `signoff sim signoff/flusram.toml logic --corner tt`. The planted fault logic_data_latch
-opens the data latches without waiting for WE and gives 3,836 failures, all at ss_cold timing, where WE is still
-high after the falling edge.
+The results come from `signoff sim signoff/flusram.toml logic --corner tt` on commit 9872d3b, with the model's
+defaults. The planted fault logic_data_latch opens the data latches without waiting for WE and gives 4,895
+failures on the same commit, all at ss_cold timing, where WE is still high after the falling edge.
 
 Stock flow
 ----------
