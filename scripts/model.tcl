@@ -28,6 +28,9 @@ proc model::trim_capacitors {netlist} {
                 || ![regexp -nocase {\mw=([0-9.]+)u\M} $card -> w] || ![regexp -nocase {\ml=([0-9.]+)u\M} $card -> l]} {
             error "replica capacitor [lindex $card 0] is not a trim capacitor on f1 to f7 with w and l in um"
         }
+        if {[dict exists $found $bit]} {
+            error "replica capacitor [lindex $card 0] is a second capacitor on f$bit"
+        }
         dict set found $bit [list $w $l]
     }
     if {[dict size $found] != 7} {
@@ -55,7 +58,10 @@ proc model::wiring {cards node} {
 proc model::lumped {card copies} {
     set words {}
     foreach word $card {
-        if {[regexp -nocase {^(w|ad|as|pd|ps)=([0-9.]+)([fpnu]?)$} $word -> key value unit]} {
+        if {[regexp -nocase {^(w|ad|as|pd|ps)=(.*)$} $word -> key size]} {
+            if {![regexp -nocase {^([0-9.]+)([fpnu]?)$} $size -> value unit] || ![spice::is_number $value]} {
+                error "device [lindex $card 0] has no plain size in $word"
+            }
             set word "$key=[format %.6g [expr {$value * $copies}]]$unit"
         }
         lappend words $word

@@ -6,10 +6,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts model.tcl]
 set cases [file join $here cases]
 
-# cases that show a known defect of the measurement code, skipped unless run with -constraints knownBug:
-#   capacitors-6  a trim bit drawn as two capacitors keeps only the last of them
-#   lumped-4      a width that is not a plain number in um stays as it is, while ng still takes the copies
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -61,7 +57,7 @@ test capacitors-5 {a netlist without the replica fails} -body {
     model::trim_capacitors [file join $cases column_wiring.spice]
 } -returnCodes error -match glob -result {*no subcircuit flusram_replica*}
 
-test capacitors-6 {a bit drawn as two capacitors fails} -constraints knownBug -body {
+test capacitors-6 {a bit drawn as two capacitors fails} -body {
     model::trim_capacitors [file join $cases replica_cap_split.spice]
 } -returnCodes error -match glob -result {*f7*}
 
@@ -100,7 +96,7 @@ test lumped-3 {one copy is the card itself} -body {
     model::lumped {X3 a b c d sg13_lv_nmos w=0.3u l=0.25u} 1
 } -result {X3 a b c d sg13_lv_nmos w=0.3u l=0.25u ng=1}
 
-test lumped-4 {a width that is not a plain number in um fails} -constraints knownBug -body {
+test lumped-4 {a width that is not a plain number in um fails} -body {
     model::lumped {X4 a b c d sg13_lv_nmos w=3e-07 l=0.25u} 14
 } -returnCodes error -match glob -result {*X4*}
 
