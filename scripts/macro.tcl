@@ -229,15 +229,16 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
         lappend text ".ic [join $states]" ""
     }
 
-    # supply with a real ramp through the source impedance; the points 2 ns apart go on while the array
-    # settles after the ramp, because the solver stopped there once the step grew past 3 ns
+    # power-up with a point every 2 ns, on the ramp and while the array settles after it, because the solver
+    # stopped on the ramp without them and after it once the step grew past 3 ns; a supply that starts from
+    # the written state needs no points of its own
     if {![llength $supply]} {
-        set points [ramp_points [list 0 0 200e-9 $vdd]]
-        for {set time 202e-9} {$time < 200e-9 + $settle} {set time [expr {$time + 2e-9}]} {
-            lappend points $time $vdd
+        set points {}
+        for {set point 0} {$point * 2e-9 < 200e-9 + $settle} {incr point} {
+            lappend points [expr {$point * 2e-9}] [expr {min($point, 100) / 100.0 * $vdd}]
         }
     } else {
-        set points [ramp_points $supply]
+        set points $supply
     }
     # the source drives the supply node itself; behind 5 ohm and a 1 nF bypass the solver stopped on that node
     # in reads at sf_cold, at whichever step size
@@ -260,25 +261,6 @@ proc macro::deck {header netlist operations code corner vdd {extra {}} {supply {
     lappend text {*}$extra
     lappend text ".end"
     return [join $text \n]
-}
-
-# a supply ramp is written as points 2 ns apart, since each point is a breakpoint that keeps the step short
-# there; with a 20 ns step the solver lost the supply node halfway up the ramp
-proc macro::ramp_points {supply} {
-    set points [lrange $supply 0 1]
-    foreach {time level} [lrange $supply 2 end] {
-        lassign [lrange $points end-1 end] last_time last_level
-        if {$level != $last_level} {
-            set count [expr {max(1, int(ceil(($time - $last_time) / 2e-9)))}]
-            for {set k 1} {$k < $count} {incr k} {
-                set share [expr {double($k) / $count}]
-                lappend points [expr {$last_time + $share * ($time - $last_time)}] \
-                    [expr {$last_level + $share * ($level - $last_level)}]
-            }
-        }
-        lappend points $time $level
-    }
-    return $points
 }
 
 # data output sampled just before the next rising edge of each read

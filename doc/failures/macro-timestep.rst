@@ -97,4 +97,12 @@ iterations).
 
 Fix: the macro decks take the default chgtol and trapezoidal integration, and the supply source drives the
 supply node itself. The supply's resistance and decoupling belong to the chip, and no macro row depends on them.
-The CI run of the commit that made this change records whether every deck at every corner ran through.
+With these options the CI run of commit 6ce43fc on a clean clone ran every macro deck at every corner to its end
+(marches of 512 bits at all five corners, 10 of 10 retention points, access, standby, active).
+
+Two further cuts were tried. A march at reltol 2e-3 stopped at ss_cold at 1.18 us with "trouble with node clk",
+so the macro decks stay at 1e-3. Without its points every 2 ns, the power-up ramp of the access deck at tt
+stopped at 144 ns, so the power-up keeps them. The retention and standby decks start from the written state,
+and their supply steps need no such points: retention at all ten points ran through without them and took
+1117 s of CPU for the ten runs, about half of what it took with them (`signoff sim signoff/flusram.toml
+retention -j 6`, working tree of commit 6ce43fc, 256 of 256 bits at every point).
