@@ -247,13 +247,20 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 12.4
      - 4.2
      - periphery
-   * - CLK to Q at half supply into 5 fF, chosen code
+   * - CLK to Q at half supply into 5 fF, chosen code, whole macro
      - 36.3 (code 5)
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     -
+     -
+     -
+     -
      - access
+   * - CLK to Q at half supply into 5 fF, chosen code, model bench's transistor deck
+     - 36.2 (code 5)
+     - 446.0 (code 5)
+     - 9.8 (code 4)
+     - 122.0 (code 5)
+     - 16.3 (code 4)
+     - model
    * - Q valid before the next rising edge
      - yes
      - yes
@@ -276,10 +283,10 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 13.7
      - periphery
    * - CLK to SAE, latest read of the march at the chosen code
-     - 29.1 (code 5)
-     - 320.7 (code 5)
-     - 9.5 (code 5)
-     - 101.8 (code 5)
+     - 29.4 (code 5)
+     - 322.1 (code 5)
+     - 8.7 (code 4)
+     - 101.0 (code 5)
      - 13.1 (code 4)
      - march
    * - Read, CLK to SAE low (read_recovery_ns)
@@ -325,9 +332,12 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 11.0
      - periphery
 
-The run column names the source: periphery is the periphery testbench above, march the march of the CI run of
-commit 0b84652 (whole macro, at the code that the search chose on each corner), and access the access bench of
-the same CI run (whole macro at tt).
+The run column names the source: periphery is the periphery testbench above, march the march of the CI RUNB
+(whole macro, at the code that the search chose on each corner), access the access bench of the same CI run
+(whole macro at tt), and model the transistor deck of the model bench in the same CI run. That deck holds the
+control, the decoder, the replica and two columns as transistors, with the loads of the other fourteen columns
+on SAE, PCHB, RWL and Q (document "Macro model and control logic", section Model bench). At tt it gives CLK to Q
+within 0.2 ns of the whole macro.
 
 The setup time that the macro testbenches apply is 295 ns, since their inputs change 5 ns after CLK falls. The
 latches and the decoder need much less. Where the previous cycle ends before CLK falls (at tt, ff_hot, sf_cold
@@ -348,8 +358,9 @@ plays no part in a read or a write, but the input latches open only while CLK is
 must settle before the next rising edge. On transistors every testbench runs with a 200 ns high phase (40 %).
 The logic bench runs high phases of 200 to 300 ns on the model with the control RTL.
 
-Clock to Q has been simulated on the whole macro at tt alone. At every corner the march samples Q 2 ns before
-the next rising edge, so Q is valid within 498 ns, and the read of the march returned every written word.
+At ss_cold Q settles 446 ns after CLK rises at code 5, 54 ns before the next rising edge, because the capture
+flop and the Q driver take about 120 ns there. At every corner the march samples Q 2 ns before the next rising
+edge, and the read of the march returned every written word.
 
 Supply current
 --------------
@@ -364,18 +375,17 @@ Supply current
      - Limit
      - Run
    * - Average supply current
-     - tt, write and read alternating at 2 MHz, checkerboard and its inverse, code 6
-     - 1.964 uA
+     - tt, write and read alternating at 2 MHz, checkerboard and its inverse, code 5
+     - 1.976 uA (494 fJ a cycle)
      - 2 uA
-     - single run, 0c5665d
+     - CI RUNB
    * - Standby current
      - ff_hot, clock stopped low, wordlines low, bitlines precharged, array holding a checkerboard
-     - 1.058 uA
+     - 1.062 uA
      - 2 uA
-     - CI 0b84652
+     - CI RUNB
 
-Both come from the whole macro. The code of the active run is the one that the trim search of that commit
-chose, and a nominal die at tt now takes code 5. The idle current of the control and the row decoder alone,
+Both come from the whole macro, at the code that the trim search chose on the die (5 at tt, 4 at ff_hot). The idle current of the control and the row decoder alone,
 with the clock stopped low after a read, is a part of the standby current:
 
 .. list-table:: Idle current of the control and row decoder (nA), periphery testbench
@@ -420,19 +430,26 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      - fs_hot
      - Run
    * - read_margin, nominal die
-     - 222.1
-     - 200.1
-     - 244.6
-     - 224.3
-     - 204.9
-     - CI 0b84652
+     - 221.7
+     - 200.0
+     - 242.1
+     - 224.5
+     - 203.7
+     - CI RUNB
+   * - trim code of the nominal die
+     - 5
+     - 5
+     - 4
+     - 5
+     - 4
+     - CI RUNB
    * - column_read_margin, column configuration
-     - 222.1
-     - 200.1
-     - 244.6
-     - 224.3
-     - 204.9
-     - CI 0b84652
+     - 221.7
+     - 200.0
+     - 242.1
+     - 224.5
+     - 203.7
+     - CI RUNB
    * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.2)
      - 221.7
      -
@@ -440,17 +457,23 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      -
      -
      - column-tt
-   * - read_margin_weak, stand-in for the weakest of 256 cells, code 6
+   * - read_margin_weak, stand-in for the weakest of 256 cells, code 5
      -
-     - 199.7
+     - 199.1
      -
-     - 224.1
+     - 224.5
      -
-     - single runs, 4aca06a
+     - CI RUNB
+   * - read_margin_mismatch, least of 20 mismatch samples, each trimmed on its own
+     - 205.9
+     -
+     -
+     - 205.6
+     -
+     - CI RUNB
 
-The mismatch row (read_margin_mismatch, 20 samples at tt and at sf_cold) has not been measured in full. In the
-CI run of 0b84652, 19 of the 20 samples at sf_cold gave a figure, the lowest above 200 mV, and one stopped in
-its column deck. The weak-cell row ran while the search still accepted code 6.
+Every mismatch sample chose code 5. At sf_cold the weak stand-in reads its stored 1 with 239.3 mV, and the
+stored 0 (224.5 mV) sets the margin, as on the nominal die.
 
 .. list-table:: Write margin, cell schematic
    :header-rows: 1
@@ -462,9 +485,9 @@ its column deck. The weak-cell row ran while the search still accepted code 6.
      - Run
    * - write_margin
      - sf_cold, 100 mismatch samples, wordline and opposite bitline at the supply
-     - mean minus 3 sigma 82.4 mV, least sample 99.5 mV
+     - mean minus 3 sigma 82.4 mV, mean 184.5 mV, least sample 99.5 mV
      - 30 mV
-     - CI 0b84652
+     - CI RUNB
 
 Each sample is also written in a transient with a 46.5 ns wordline pulse, the one that the write timer gives
 at sf_cold, and every sample flipped within it.
@@ -481,8 +504,8 @@ Retention
 
 The specification's retention row is a stretch row: data held with no upset at 0.35 V from 0 to 70 C at every
 process corner. The retention bench starts the whole macro from its written state, lowers the supply to
-0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At ss_cold all 256 bits were held at
-0 C and at 70 C (single run on commit dc56962). No record gives the other process corners yet.
+0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At every process corner, at 0 C and
+at 70 C, all 256 bits were held and both rows read back (ten runs of the CI RUNB).
 
 Trim code
 ---------
@@ -509,67 +532,121 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 6
      - 7
    * - tt, CLK to Q, model
-     - 17.70
-     - 18.62
-     - 19.88
-     - 21.57
-     - 23.84
-     - 26.87
-     - 30.88
-     - 36.37
-   * - tt, RWLR to SAE, model
-     - 3.20
-     - 4.12
-     - 5.38
-     - 7.07
-     - 9.34
-     - 12.37
-     - 16.38
-     - 21.87
+     - 23.86
+     - 25.12
+     - 26.75
+     - 28.95
+     - 31.79
+     - 35.63
+     - 40.80
+     - 47.81
+   * - tt, CLK to Q, transistors
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 36.15
+     - 
+     - 47.84
    * - tt, RWLR to SAE, transistors
      - 4.23
      - 5.60
-     - 7.38
+     - 7.37
      - 9.69
-     - 12.66
+     - 12.67
      - 16.53
-     - 21.56
+     - 21.57
      - 28.18
    * - ss_cold, CLK to Q, model
-     - 174.96
-     - 185.51
-     - 199.94
-     - 219.13
-     - 245.08
-     - 279.58
-     - 325.38
-     - 387.98
-   * - ss_cold, RWLR to SAE, model
-     - 30.86
-     - 41.41
-     - 55.84
-     - 75.03
-     - 100.98
-     - 135.48
-     - 181.28
-     - 243.88
+     - 300.70
+     - 315.22
+     - 334.12
+     - 359.59
+     - 392.43
+     - 436.81
+     - 496.64
+     - 577.83
+   * - ss_cold, CLK to Q, transistors
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 445.96
+     - 
+     - 582.02
    * - ss_cold, RWLR to SAE, transistors
      - 41.54
-     - 57.18
-     - 77.28
-     - 103.80
-     - 137.64
-     - 182.19
-     - 241.01
-     - 318.62
+     - 57.17
+     - 77.29
+     - 103.76
+     - 137.61
+     - 182.13
+     - 240.99
+     - 318.67
+   * - ff_hot, CLK to Q, model
+     - 7.72
+     - 8.02
+     - 8.42
+     - 8.95
+     - 9.63
+     - 10.56
+     - 11.80
+     - 13.50
+   * - ff_hot, CLK to Q, transistors
+     - 
+     - 
+     - 
+     - 
+     - 9.80
+     - 
+     - 
+     - 13.66
+   * - sf_cold, CLK to Q, model
+     - 72.89
+     - 77.95
+     - 84.54
+     - 93.42
+     - 104.87
+     - 120.34
+     - 141.19
+     - 169.49
+   * - sf_cold, CLK to Q, transistors
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 122.05
+     - 
+     - 168.46
+   * - fs_hot, CLK to Q, model
+     - 12.88
+     - 13.38
+     - 14.03
+     - 14.91
+     - 16.04
+     - 17.57
+     - 19.64
+     - 22.43
+   * - fs_hot, CLK to Q, transistors
+     - 
+     - 
+     - 
+     - 
+     - 16.35
+     - 
+     - 
+     - 22.56
 
-The model rows are the figures of the SystemVerilog model with its default parameters, as the document "Macro
-model and control logic" gives them (section Parameters), taken from schematic block simulations. The model's
-RWLR to SAE is its CLK to Q less clock_wordline and sae_q. The model has not yet been compared with the
-transistors. The transistor rows come from the replica bench on the extracted column and replica (runs
-replica-tt and replica-ss_cold, commit 694389e). On the transistors CLK to Q at tt at code 5 is 36.3 ns
-(access bench, CI 0b84652) against 26.87 ns from the model, and CLK to SAE at code 5 is 28.3 ns at tt and
-320.9 ns at ss_cold (periphery testbench).
+The model rows are the SystemVerilog model's CLK to Q at half supply into 5 fF, with the parameters that the
+model bench fitted at each corner from its block simulations, and the transistor rows at the chosen code and
+code 7 come from the same bench's transistor deck (CI RUNB; document "Macro model and control logic", section
+Model bench). The model lies within 2.1% of the transistors at every corner (model_agreement: 1.45, 2.05, 1.74,
+1.40 and 1.87% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
+wrong at every corner, so code 0 has no access time on the transistors. The RWLR to SAE rows come from the
+replica bench of the same CI run, on the extracted column and replica.
 
 .. figure:: trim_codes.png
    :alt: RWLR to SAE against trim code at tt and ss_cold, log scale, with the 190 ns line of ss_cold
@@ -610,7 +687,7 @@ mirrored in pairs and the precharge, sense stage, capture flop, Q driver and wri
 pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
 drawn yet, so the macro has no area of its own.
 
-.. list-table:: Drawn blocks, CI 0b84652
+.. list-table:: Drawn blocks, CI RUNB
    :header-rows: 1
 
    * - Block
@@ -665,8 +742,8 @@ Runs
    * - Run
      - Command
      - Netlist
-   * - CI 0b84652
-     - `.ci/run` on a clean clone of commit 0b84652
+   * - CI RUNB
+     - `.ci/run` on a clean clone of commit RUNBCOMMIT
      - schematic control, decoder and cell, extracted column and replica; write_margin on the cell schematic
    * - periphery-C
      - `signoff sim signoff/flusram.toml periphery --corner C -j 1` on commit 694389e, for C = tt, ss_cold,

@@ -157,14 +157,16 @@ in the same way by a reviewer who had no part in the revision.
      - The CI budget did not close: 45 read-margin runs and five marches already exceeded 200 CPU-minutes, and
        retention on a column deck could show only 16 of 256 bits.
      - medium
-     - The trim search stops at the first passing code and simulates only it and its guard, the macro decks
-       take a 20 ns largest step, retention and standby start the whole macro from its written state by
-       initial conditions, the march runs as two decks side by side (the second from the written checkerboard),
-       and .ci/run runs the two configurations at once.
+     - The trim search reads the codes around a nominal die's first passing code in one deck and steps down
+       until a code fails, so it reads only that code, its guard and the code below. The macro decks take a
+       20 ns largest step, the default chgtol and trapezoidal integration, with the supply source on the
+       supply node (note on whole-macro transient stops). Retention and standby start the whole macro from its
+       written state by initial conditions, the march runs as two decks side by side (the second from the
+       written checkerboard), and .ci/run runs the two configurations at once.
      - .ci/run prints the wall time; the README's bench table gives each bench's runs and CPU time
    * - R11
      - A model compared with a netlist without the control agreed within 15% while understating the macro's
        access by 21 to 27%.
      - medium
      - The model bench includes the control and compares CLK to Q at half supply into 5 fF.
-     - model_agreement, pending until the model is built
+     - model_agreement at every corner (model bench)

@@ -13,8 +13,8 @@ for its per-row select, row gates and wordline drivers. The column and the repli
 layout/flusram_column.py and layout/flusram_replica.py from the kit's device generators and standard cells
 (doc/column_layout.png, doc/replica_layout.png), and every macro bench simulates their extraction. The control
 logic's RTL (rtl/flusram_ctrl.sv) and the SystemVerilog model of the macro (model/flusram.sv) are described in
-doc/model.rst, with the control's run through the stock OpenROAD flow (flow/). The model's comparison with the
-transistors and the datasheet are not built yet (see signoff/pending).
+doc/model.rst, with the control's run through the stock OpenROAD flow (flow/). The model bench compares the
+model with the transistors at every corner, and doc/datasheet.rst is the macro's datasheet.
 
 ```
       RSTN A[3:0] CEN WEN D[15:0]                 TRIM[2:0]
@@ -39,34 +39,34 @@ column and replica. logic_bench and logic_reset come from the model with the con
 rows from the control RTL's routed layout in kit cells. Each die uses the trim code that the search chose on it
 at 27 C and 0.5 V. A row marked as the project's own is not in the specification.
 
-The figures marked CI come from the CI run of commit 0b84652 on a clean clone (`.ci/run`), which had not ended
-when this table was written: the column configuration had ended SIGNOFF PASS, and the runs of march,
-read_margin, write_margin, standby and access had ended. The other figures come from
-single bench runs (`signoff sim signoff/flusram.toml BENCH --corner C`) on the commits named.
+The figures marked CI come from the CI run of commit RUNBCOMMIT on a clean clone (`.ci/run`, RUNBWALL s of wall
+time), which ended SIGNOFF OPEN for signoff/flusram.toml (every failure on signoff/pending) and SIGNOFF PASS for
+signoff/flusram_column.toml. The other figures come from the single runs named.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| march_typical, march | at least 512 | 512 at every corner, 32 of 32 in the deselect case, no late read, every timed write finished; trim codes 5 / 5 / 5 / 4 / 5; latest SAE 29.1 / 320.7 / 101.8 / 13.1 / 9.5 ns after CLK | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | CI 0b84652 |
-| write_margin, mean minus 3 sigma | at least 30 mV | 82.4 mV, 100 samples, least sample 99.5 mV, with the 46.5 ns self-timed wordline pulse | sf_cold | met | CI 0b84652 |
-| read_margin | at least 60 mV | 222.1 / 200.1 / 244.6 / 224.3 / 204.9 mV | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI 0b84652 |
-| read_margin_mismatch | at least 60 mV | 19 of 20 samples at sf_cold gave a figure, the lowest above 200 mV; sample 5 stopped in the column deck at 72.3 ns (fixed by reltol 1e-4 in the trim deck, commit after 0b84652) | tt / sf_cold | not measured | CI 0b84652 |
-| read_margin_weak (own) | at least 60 mV | 199.7 / 224.1 mV at code 6 | ss_cold / sf_cold | met | single runs, 4aca06a |
-| access_time | at most 50 ns | 36.3 ns at code 5 | tt | met | CI 0b84652 |
-| access_time_stretch | at most 30 ns | 36.3 ns | tt | missed (stretch), pending | CI 0b84652 |
-| standby_leakage | at most 2 uA | 1.058 uA | ff_hot | met | CI 0b84652 |
-| active_current | at most 2 uA | 1.964 uA at code 6 | tt | met | single run, 0c5665d |
-| retention (stretch) | at least 256 bits | 256 at 0 and 70 C | ss_cold, held at 0.35 V | met (stretch) | single run, dc56962 |
-| replica_step_min (own) | at least 1.3 | 1.322, extracted replica | ss_cold | met | single run, 0b84652 |
-| replica_step_max (own) | at most 1.6 | 1.377, extracted replica | ss_cold | met | single run, 0b84652 |
-| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 318.7 ns (code 6 241.0 ns, code 5 182.2 ns) | ss_cold | missed, pending | single run, 0b84652 |
-| logic_bench | at most 0 | 0 failures in 29,267 checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | single run, e68e288 |
-| logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | single run, e68e288 |
-| model_agreement | at most 15 % | not built | | pending | |
-| flow_violations | at most 0 | 0 (routing 0, DRC 0 with the flow's deck, antenna 0) | no corner | met | single run, 4b0ebc9 |
-| flow_slack_slow | at least 0 | -1.416 ns (worst setup; hold -0.013 ns) at a 0.9416 ns clock | no corner (slow Liberty) | missed, pending | single run, 4b0ebc9 |
-| flow_slack_fast | at least 0 | -0.419 ns (worst setup; hold 0.101 ns) at a 0.9416 ns clock | no corner (fast Liberty) | missed, pending | single run, 4b0ebc9 |
-| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 222.1 / 200.1 / 244.6 / 224.3 / 204.9 mV, extracted column and replica | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI 0b84652 |
-| column and replica DRC, LVS, extraction | zero errors, match | no violation; column 167 devices and 40 ports match, 394.1 um2, 105.8 fF of wiring; replica 129 devices and 8 ports match, 3290.2 um2, 244.6 fF of wiring; planted fault column_read_bitline_via caught by lvs | | met, SIGNOFF PASS | CI 0b84652 |
+| march_typical, march | at least 512 | 512 at every corner, 32 of 32 in the deselect case, no late read, every timed write finished; trim codes 5 / 5 / 5 / 4 / 4; latest SAE 29.4 / 322.1 / 101.0 / 13.1 / 8.7 ns after CLK | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | CI |
+| write_margin, mean minus 3 sigma | at least 30 mV | 82.4 mV, 100 samples, mean 184.5 mV, least sample 99.5 mV, with the 46.5 ns self-timed wordline pulse | sf_cold | met | CI |
+| read_margin | at least 60 mV | 221.7 / 200.0 / 242.1 / 224.5 / 203.7 mV at codes 5 / 5 / 4 / 5 / 4 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| read_margin_mismatch | at least 60 mV | least of 20 samples 205.9 mV at tt and 205.6 mV at sf_cold, every sample at code 5 | tt / sf_cold | met | CI |
+| read_margin_weak (own) | at least 60 mV | 199.1 / 224.5 mV at code 5 | ss_cold / sf_cold | met | CI |
+| access_time | at most 50 ns | 36.3 ns at code 5 | tt | met | CI |
+| access_time_stretch (stretch) | at most 30 ns | 36.3 ns | tt | missed (stretch row, printed as a note) | CI |
+| standby_leakage | at most 2 uA | 1.062 uA | ff_hot | met | CI |
+| active_current | at most 2 uA | 1.976 uA at code 5 (494 fJ a cycle) | tt | met | CI |
+| retention (stretch) | at least 256 bits | 256 at every point | every corner at 0 and 70 C, held at 0.35 V | met | CI |
+| model_agreement | at most 15 % | 1.45 / 2.05 / 1.74 / 1.40 / 1.87 %, worst of the chosen code and code 7 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| replica_step_min (own) | at least 1.3 | 1.305 / 1.322 | tt / ss_cold | met | CI |
+| replica_step_max (own) | at most 1.6 | 1.324 / 1.376 | tt / ss_cold | met | CI |
+| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 318.7 ns (code 6 241.0 ns, code 5 182.1 ns) | ss_cold | missed, pending | CI |
+| logic_bench | at most 0 | 0 failures in LOGICCHECKS checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | CI |
+| logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | CI |
+| flow_violations | at most 0 | 0 (routing 0, DRC 0 with the flow's deck, antenna 0) | no corner | met | CI |
+| flow_slack_slow | at least 0 | -0.781 ns (worst setup; hold 0.106 ns) at a 0.9416 ns clock, attempt 3 of 3 | no corner (slow Liberty) | missed, pending | CI |
+| flow_slack_fast | at least 0 | -0.045 ns (worst setup; hold 0.154 ns) at a 0.9416 ns clock, attempt 3 of 3 | no corner (fast Liberty) | missed, pending | CI |
+| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 221.7 / 200.0 / 242.1 / 224.5 / 203.7 mV, extracted column and replica | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| column and replica DRC, LVS, extraction | zero errors, match | no violation; column 167 devices and 40 ports match, 394.1 um2, 105.8 fF of wiring; replica 129 devices and 8 ports match, 3290.2 um2, 244.6 fF of wiring | | met, SIGNOFF PASS | CI |
+| planted faults | each caught | cell_access_length (write_margin), replica_trim_bit (replica_step_min), logic_data_latch (logic_bench) in signoff/flusram.toml; column_read_bitline_via (lvs) in signoff/flusram_column.toml | | caught | CI |
 
 The march runs in two halves side by side: the first powers up and writes and reads the checkerboard, the second
 starts from the checkerboard as initial conditions and writes and reads the inverse, then the deselect case
@@ -83,8 +83,11 @@ flow's OpenRCX extraction at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) L
 clock is 500 ns scaled by the delay of a kit sg13g2_inv_1 with a fanout of four at the slow Liberty's conditions
 (0.1184 ns) over its delay at ss_cold (62.87 ns), both simulated in ngspice on the kit's transistor netlist, which
 gives 0.9416 ns. The flow's DRC deck leaves out the global density rules, which belong to the chip (15 markers on
-the block alone). The half-period paths from the input latches and the latency of their gated enables miss the
-slack, as the failure note "Control RTL misses its slack in the stock flow" describes.
+the block alone). The half-period paths from the input latches and the latency of their gated enables missed the
+slack in attempt 1. Attempts 2 and 3 moved the predecode ahead of the latches and took the held value from a
+flop instead of a gated latch enable (runs/flow.rst). The rows stay missed: PA, PB and DQ must change after CLK
+falls, which leaves them 0.27 ns after the derate, and a kit latch alone takes 0.27 to 0.37 ns at the slow
+Liberty, as the failure note "Control RTL misses its slack in the stock flow" describes.
 
 ## Pins
 
