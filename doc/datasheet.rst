@@ -332,7 +332,7 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 11.0
      - periphery
 
-The run column names the source: periphery is the periphery testbench above, march the march of the CI RUNB
+The run column names the source: periphery is the periphery testbench above, march the march of the CI 66baa08
 (whole macro, at the code that the search chose on each corner), access the access bench of the same CI run
 (whole macro at tt), and model the transistor deck of the model bench in the same CI run. That deck holds the
 control, the decoder, the replica and two columns as transistors, with the loads of the other fourteen columns
@@ -378,12 +378,12 @@ Supply current
      - tt, write and read alternating at 2 MHz, checkerboard and its inverse, code 5
      - 1.976 uA (494 fJ a cycle)
      - 2 uA
-     - CI RUNB
+     - CI 66baa08
    * - Standby current
      - ff_hot, clock stopped low, wordlines low, bitlines precharged, array holding a checkerboard
      - 1.062 uA
      - 2 uA
-     - CI RUNB
+     - CI 66baa08
 
 Both come from the whole macro, at the code that the trim search chose on the die (5 at tt, 4 at ff_hot). The idle current of the control and the row decoder alone,
 with the clock stopped low after a read, is a part of the standby current:
@@ -435,21 +435,21 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      - 242.1
      - 224.5
      - 203.7
-     - CI RUNB
+     - CI 66baa08
    * - trim code of the nominal die
      - 5
      - 5
      - 4
      - 5
      - 4
-     - CI RUNB
+     - CI 66baa08
    * - column_read_margin, column configuration
      - 221.7
      - 200.0
      - 242.1
      - 224.5
      - 203.7
-     - CI RUNB
+     - CI 66baa08
    * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.2)
      - 221.7
      -
@@ -463,14 +463,14 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      -
      - 224.5
      -
-     - CI RUNB
+     - CI 66baa08
    * - read_margin_mismatch, least of 20 mismatch samples, each trimmed on its own
      - 205.9
      -
      -
      - 205.6
      -
-     - CI RUNB
+     - CI 66baa08
 
 Every mismatch sample chose code 5. At sf_cold the weak stand-in reads its stored 1 with 239.3 mV, and the
 stored 0 (224.5 mV) sets the margin, as on the nominal die.
@@ -487,7 +487,7 @@ stored 0 (224.5 mV) sets the margin, as on the nominal die.
      - sf_cold, 100 mismatch samples, wordline and opposite bitline at the supply
      - mean minus 3 sigma 82.4 mV, mean 184.5 mV, least sample 99.5 mV
      - 30 mV
-     - CI RUNB
+     - CI 66baa08
 
 Each sample is also written in a transient with a 46.5 ns wordline pulse, the one that the write timer gives
 at sf_cold, and every sample flipped within it.
@@ -505,7 +505,7 @@ Retention
 The specification's retention row is a stretch row: data held with no upset at 0.35 V from 0 to 70 C at every
 process corner. The retention bench starts the whole macro from its written state, lowers the supply to
 0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At every process corner, at 0 C and
-at 70 C, all 256 bits were held and both rows read back (ten runs of the CI RUNB).
+at 70 C, all 256 bits were held and both rows read back (ten runs of the CI 66baa08).
 
 Trim code
 ---------
@@ -642,7 +642,7 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
 
 The model rows are the SystemVerilog model's CLK to Q at half supply into 5 fF, with the parameters that the
 model bench fitted at each corner from its block simulations, and the transistor rows at the chosen code and
-code 7 come from the same bench's transistor deck (CI RUNB; document "Macro model and control logic", section
+code 7 come from the same bench's transistor deck (CI 66baa08; document "Macro model and control logic", section
 Model bench). The model lies within 2.1% of the transistors at every corner (model_agreement: 1.45, 2.05, 1.74,
 1.40 and 1.87% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
 wrong at every corner, so code 0 has no access time on the transistors. The RWLR to SAE rows come from the
@@ -666,8 +666,9 @@ within which a read that follows a read completes at 2 MHz. At code 6, SAE falls
 the next read starts late, and after a few cycles a read is refused (failure note "Replica bitline not
 restored between reads at ss_cold"). The trim procedure never chooses either code. No clock period has been
 characterised for them. Code 7 takes 318.6 ns at ss_cold against the project's own limit of 250 ns
-(late_code_sense, missed and pending), and the replica bench's read at code 7 at ss_cold ends its record before
-the captured word reaches Q, so no read at code 7 has been shown there.
+(late_code_sense, missed and pending). The replica bench's column deck reads the word at code 7 at ss_cold,
+with Q settled about 120 ns after SAE (single run `signoff sim signoff/flusram.toml replica --corner ss_cold`
+on the commit after 66baa08, whose replica bench records 130 ns past the wordline).
 
 Rejected dies
 ~~~~~~~~~~~~~
@@ -687,7 +688,7 @@ mirrored in pairs and the precharge, sense stage, capture flop, Q driver and wri
 pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
 drawn yet, so the macro has no area of its own.
 
-.. list-table:: Drawn blocks, CI RUNB
+.. list-table:: Drawn blocks, CI 66baa08
    :header-rows: 1
 
    * - Block
@@ -742,8 +743,8 @@ Runs
    * - Run
      - Command
      - Netlist
-   * - CI RUNB
-     - `.ci/run` on a clean clone of commit RUNBCOMMIT
+   * - CI 66baa08
+     - `.ci/run` on a clean clone of commit 66baa08
      - schematic control, decoder and cell, extracted column and replica; write_margin on the cell schematic
    * - periphery-C
      - `signoff sim signoff/flusram.toml periphery --corner C -j 1` on commit 694389e, for C = tt, ss_cold,

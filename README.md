@@ -39,7 +39,7 @@ column and replica. logic_bench and logic_reset come from the model with the con
 rows from the control RTL's routed layout in kit cells. Each die uses the trim code that the search chose on it
 at 27 C and 0.5 V. A row marked as the project's own is not in the specification.
 
-The figures marked CI come from the CI run of commit RUNBCOMMIT on a clean clone (`.ci/run`, RUNBWALL s of wall
+The figures marked CI come from the CI run of commit 66baa08 on a clean clone (`.ci/run`, 1492 s of wall
 time), which ended SIGNOFF OPEN for signoff/flusram.toml (every failure on signoff/pending) and SIGNOFF PASS for
 signoff/flusram_column.toml. The other figures come from the single runs named.
 
@@ -59,7 +59,7 @@ signoff/flusram_column.toml. The other figures come from the single runs named.
 | replica_step_min (own) | at least 1.3 | 1.305 / 1.322 | tt / ss_cold | met | CI |
 | replica_step_max (own) | at most 1.6 | 1.324 / 1.376 | tt / ss_cold | met | CI |
 | late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 318.7 ns (code 6 241.0 ns, code 5 182.1 ns) | ss_cold | missed, pending | CI |
-| logic_bench | at most 0 | 0 failures in LOGICCHECKS checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | CI |
+| logic_bench | at most 0 | 0 failures in 28,020 checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | CI |
 | logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | CI |
 | flow_violations | at most 0 | 0 (routing 0, DRC 0 with the flow's deck, antenna 0) | no corner | met | CI |
 | flow_slack_slow | at least 0 | -0.781 ns (worst setup; hold 0.106 ns) at a 0.9416 ns clock, attempt 3 of 3 | no corner (slow Liberty) | missed, pending | CI |
@@ -145,30 +145,33 @@ time). `make devices` writes the device facts of doc/devices.rst.
 ## Benches
 
 `.ci/run` makes the runs below, `signoff run signoff/flusram.toml` and `signoff run signoff/flusram_column.toml`
-side by side. The time of a run is its wall time in the CI run of commit 0b84652, where about fifteen processes
-shared eight cores, so it stands well above the CPU time of the run alone. That CI run had not ended when this
-table was written. Its sum is far over the 200 CPU-minutes of the plan's budget: the read_margin runs alone took
-about 100 minutes, and each march pair about 95, so the CI time of at most 30 minutes is not met. The allowance is the share of the 200
-CPU-minutes that the plan's budget gives each bench.
+side by side. The CI run of commit 66baa08 on a clean clone took 1492 s of wall time on eight cores and 184.2
+CPU-minutes in all (`/usr/bin/time` around `.ci/run`, with the tests and the layout). The CPU of each bench
+below was read from /proc every second during that run, for every process of the run's folder. The sampling
+began three minutes into the run, so it missed the trim searches of the marches, the first read_margin runs,
+the extraction, two column runs and the write_margin runs; those figures are marked and come from the runs
+named. The allowance is each bench's share of the plan's 200 CPU-minutes.
 
-| Bench | Kind | Rows | Runs | Time a run (CI) | Allowance (CPU-min, all runs) |
+| Bench | Kind | Rows | Runs | CPU, all runs (min) | Allowance (CPU-min, all runs) |
 |---|---|---|---|---|---|
-| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | 46 to 50 min, two processes each (transients 2781 to 2985 s); 24 min wall for the pair alone at ss_cold | 60 |
-| read_margin | command: trim search up to the first passing code and its guard, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 2.2 min (2.7 at most) | 50 |
-| retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 3.1 min | 20 |
-| access | command: trim search, then four cycles of the macro | access_time, access_time_stretch | 1 | 7.4 min | 5 |
-| standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 4.3 min | 5 |
-| active | command: trim search, then 18 cycles of the macro | active_current | 1 | not ended when written; 1.2 min before its transient | 10 |
-| weak_read | command: trim search, then the weak stand-in read at the corner | read_margin_weak | 2 | not ended when written | 5 |
-| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | not ended when written; about 3 min alone | 5 |
-| write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | 1 s | 5 |
-| logic | command: control RTL inside the model in Icarus, seeded traffic at tt and ss_cold timing and the reset test | logic_bench, logic_reset | 1 | 4 s alone | 1 |
-| flow | command: kit inverter at the slow Liberty's conditions and at ss_cold, then the control RTL through the stock OpenROAD flow | flow_violations, flow_slack_slow, flow_slack_fast | 1 | about 2 min of CPU alone (76 to 85 s wall on two cores) | 4 |
-| column (signoff/flusram_column.toml) | command: trim search and read on the extracted column and replica | column_read_margin | 5 | 2.4 min | 15 |
-| periphery | deck: control and decoder alone | none (design bench) | 0 | | |
+| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | 108.8, without the trim searches (about 0.5 each) | 115 |
+| read_margin | command: trim search around a nominal die's code, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 24.6 | 27 |
+| retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 18.5 | 20 |
+| model | command: trim search, control and decoder, replica and column at the corner, the model in Icarus, CLK to Q on a transistor deck at the chosen code and codes 0 and 7 | model_agreement | 5 | 7.1 | 8 |
+| active | command: trim search, then 18 cycles of the macro from power-up | active_current | 1 | 6.2 | 7 |
+| access | command: trim search, then four cycles of the macro from power-up | access_time, access_time_stretch | 1 | 2.5 | 3 |
+| standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 1.9 | 2 |
+| flow | command: kit inverter at the slow Liberty's conditions and at ss_cold, then the control RTL through the stock OpenROAD flow | flow_violations, flow_slack_slow, flow_slack_fast | 1 | 1.8 | 3 |
+| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | 1.6 | 2 |
+| weak_read | command: trim search, then the weak stand-in read at the corner | read_margin_weak | 2 | 0.7 | 1 |
+| write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | not sampled (1.3 min of wall time for the 100 runs in the CI run of 6ce43fc) | 2 |
+| logic | command: control RTL inside the model in Icarus, seeded traffic at tt and ss_cold timing and the reset test | logic_bench, logic_reset | 1 | under 0.1 | 0.5 |
+| column (signoff/flusram_column.toml) | command: trim search and read on the extracted column and replica, with DRC, LVS and extraction | column_read_margin | 5 | 0.5 for three runs; about 0.7 a run alone (column bench at tt, 42.6 s) | 4 |
+| faults | each planted fault's patched copy and its row | the four faults | 4 | 1.8 (replica_trim_bit 1.6, cell_access_length 0.2, the others under 0.1) | 3 |
+| periphery, population | deck and command outside CI (`make population`, `make crossings`, `make vectors`) | none | 0 | | |
 
-The marches cost the most: each runs two decks of about 17 us of the whole macro, and the whole-macro decks need
-trtol 1 (doc/failures/macro-timestep.rst). `make population` and `make crossings` run outside CI.
+The allowances add up to 197.5 CPU-minutes. The marches cost the most: each runs two decks of about 17 us of the
+whole macro, whose solver options are in the failure note on whole-macro transient stops.
 
 ## Documents
 
