@@ -668,7 +668,7 @@ restored between reads at ss_cold"). The trim procedure never chooses either cod
 characterised for them. Code 7 takes 318.6 ns at ss_cold against the project's own limit of 250 ns
 (late_code_sense, missed and pending). The replica bench's column deck reads the word at code 7 at ss_cold,
 with Q settled about 120 ns after SAE (single run `signoff sim signoff/flusram.toml replica --corner ss_cold`
-on the commit after 66baa08, whose replica bench records 130 ns past the wordline).
+on commit f91f136, whose replica bench records 130 ns past the wordline).
 
 Rejected dies
 ~~~~~~~~~~~~~
