@@ -541,13 +541,13 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 40.80
      - 47.81
    * - tt, CLK to Q, transistors
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+     -
      - 36.15
-     - 
+     -
      - 47.84
    * - tt, RWLR to SAE, transistors
      - 4.23
@@ -568,13 +568,13 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 496.64
      - 577.83
    * - ss_cold, CLK to Q, transistors
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+     -
      - 445.96
-     - 
+     -
      - 582.02
    * - ss_cold, RWLR to SAE, transistors
      - 41.54
@@ -595,13 +595,13 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 11.80
      - 13.50
    * - ff_hot, CLK to Q, transistors
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - 9.80
-     - 
-     - 
+     -
+     -
      - 13.66
    * - sf_cold, CLK to Q, model
      - 72.89
@@ -613,13 +613,13 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 141.19
      - 169.49
    * - sf_cold, CLK to Q, transistors
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+     -
      - 122.05
-     - 
+     -
      - 168.46
    * - fs_hot, CLK to Q, model
      - 12.88
@@ -631,13 +631,13 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 19.64
      - 22.43
    * - fs_hot, CLK to Q, transistors
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - 16.35
-     - 
-     - 
+     -
+     -
      - 22.56
 
 The model rows are the SystemVerilog model's CLK to Q at half supply into 5 fF, with the parameters that the
