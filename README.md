@@ -89,6 +89,19 @@ flop instead of a gated latch enable (runs/flow.rst). The rows stay missed: PA, 
 falls, which leaves them 0.27 ns after the derate, and a kit latch alone takes 0.27 to 0.37 ns at the slow
 Liberty, as the failure note "Control RTL misses its slack in the stock flow" describes.
 
+## Release
+
+`signoff run signoff/flusram_column.toml --release` on a clean clone of commit bca3f27 ended SIGNOFF PASS.
+
+`signoff run signoff/flusram.toml --release` on a clean clone of commit 618e69f (1281 s of wall time) ended
+SIGNOFF FAIL. Every other row passed, and three rows keep it from SIGNOFF PASS:
+
+| Row | Figure | Why it stands |
+|---|---|---|
+| flow_slack_slow | -0.781 ns | missed after three recorded attempts (runs/flow.rst); the row is in the locked limits, which carry no out_of_reach record, so it fails a release |
+| flow_slack_fast | -0.045 ns | as flow_slack_slow |
+| late_code_sense (own) | 318.7 ns | that run rejected its out_of_reach entries, which were written as text and not as the records' file names; the next commit names the three records (runs/late-code-sense.rst and the two failure notes), and a release run of it had not ended when this was written |
+
 ## Pins
 
 | Pin | Direction | Function |
