@@ -100,7 +100,7 @@ SIGNOFF FAIL. Every other row passed, and three rows keep it from SIGNOFF PASS:
 |---|---|---|
 | flow_slack_slow | -0.781 ns | missed after three recorded attempts (runs/flow.rst); the row is in the locked limits, which carry no out_of_reach record, so it fails a release |
 | flow_slack_fast | -0.045 ns | as flow_slack_slow |
-| late_code_sense (own) | 318.7 ns | that run rejected its out_of_reach entries, which were written as text and not as the records' file names; the next commit names the three records (runs/late-code-sense.rst and the two failure notes), and a release run of it had not ended when this was written |
+| late_code_sense (own) | 318.7 ns | unmet after three recorded attempts (runs/late-code-sense.rst); a second release run on commit d2c7e26, whose out_of_reach names the three records, still failed it, with the two flow rows (1514 s of wall time) |
 
 ## Pins
 
