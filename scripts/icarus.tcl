@@ -40,21 +40,26 @@ proc icarus::run {image args} {
     return $output
 }
 
-# the count of a line "result NAME N", which must appear exactly once
-proc icarus::result {text name} {
+# the text after "KIND NAME" on the one line that carries it
+proc icarus::field {text kind name} {
     set values {}
     foreach line [split $text \n] {
-        if {[regexp {^result (\S+)(\s.*)?$} $line -> found value] && $found eq $name} {
+        if {[regexp "^$kind (\\S+)(\\s.*)?\$" $line -> found value] && $found eq $name} {
             lappend values [string trim $value]
         }
     }
     if {[llength $values] == 0} {
-        error "icarus::result: no result $name"
+        error "icarus::$kind: no $kind $name"
     }
     if {[llength $values] > 1} {
-        error "icarus::result: result $name appears [llength $values] times"
+        error "icarus::$kind: $kind $name appears [llength $values] times"
     }
-    set value [lindex $values 0]
+    return [lindex $values 0]
+}
+
+# the count of a line "result NAME N", which must appear exactly once
+proc icarus::result {text name} {
+    set value [icarus::field $text result $name]
     if {![regexp {^[0-9]+$} $value]} {
         error "icarus::result: result $name is not a count: '$value'"
     }
@@ -63,19 +68,7 @@ proc icarus::result {text name} {
 
 # the real number of a line "value NAME X", which must appear exactly once
 proc icarus::value {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^value (\S+)(\s.*)?$} $line -> found value] && $found eq $name} {
-            lappend values [string trim $value]
-        }
-    }
-    if {[llength $values] == 0} {
-        error "icarus::value: no value $name"
-    }
-    if {[llength $values] > 1} {
-        error "icarus::value: value $name appears [llength $values] times"
-    }
-    set value [lindex $values 0]
+    set value [icarus::field $text value $name]
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "icarus::value: value $name is not a number: '$value'"
     }
