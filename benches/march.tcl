@@ -52,15 +52,11 @@ foreach column {0 1} {
 }
 
 # the checkerboard that the first half writes, as the second half's start
-set written {}
+set checkerboard {}
 for {set row 0} {$row < 16} {incr row} {
-    set word [macro::checkerboard $row 0]
-    for {set column 0} {$column < 16} {incr column} {
-        set bit [expr {($word >> $column) & 1}]
-        lappend written "v([macro::cell_node $column $row q])=[expr {$bit * $vdd}]" \
-            "v([macro::cell_node $column $row qb])=[expr {(1 - $bit) * $vdd}]"
-    }
+    lappend checkerboard $row [macro::checkerboard $row 0]
 }
+set written [macro::initial $checkerboard $vdd]
 
 set decks {}
 dict for {half operations} $halves {

@@ -287,9 +287,21 @@ proc macro::sample_measures {operations} {
     return $lines
 }
 
-# expected word of every read, following the writes in order
-proc macro::expected {operations} {
-    set memory [dict create]
+# .ic cards that start every cell from a word of each row: {row word ...}
+proc macro::initial {memory vdd} {
+    set cards {}
+    dict for {row word} $memory {
+        for {set column 0} {$column < 16} {incr column} {
+            set bit [expr {($word >> $column) & 1}]
+            lappend cards "v([cell_node $column $row q])=[expr {$bit * $vdd}]" \
+                "v([cell_node $column $row qb])=[expr {(1 - $bit) * $vdd}]"
+        }
+    }
+    return $cards
+}
+
+# expected word of every read, following the writes in order from the rows that the array starts with
+proc macro::expected {operations {memory {}}} {
     set result [dict create]
     set k 0
     foreach op $operations {
@@ -309,8 +321,8 @@ proc macro::expected {operations} {
 }
 
 # correct bits of every read, from the sampled outputs
-proc macro::check {operations values vdd} {
-    set expected [expected $operations]
+proc macro::check {operations values vdd {memory {}}} {
+    set expected [expected $operations $memory]
     set good 0
     set bad {}
     dict for {k word} $expected {
@@ -325,6 +337,48 @@ proc macro::check {operations values vdd} {
         }
     }
     return [list $good $bad]
+}
+
+# words read from the sampled outputs: {k word ...}
+proc macro::words {operations values vdd} {
+    set words [dict create]
+    foreach {k time} [read_samples $operations] {
+        set word 0
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {![dict exists $values q${k}_$bit]} {
+                error "macro: no sample of Q$bit in cycle $k"
+            }
+            if {[dict get $values q${k}_$bit] > $vdd / 2} {
+                set word [expr {$word | (1 << $bit)}]
+            }
+        }
+        dict set words $k $word
+    }
+    return $words
+}
+
+# time from the rising edge of each read to each output bit that the read must move crossing half supply,
+# as {k bit seconds}; a bit that never crosses is listed with an empty time. Q starts from 0 (reset).
+proc macro::output_times {operations wave vdd {memory {}}} {
+    set times {}
+    set held 0
+    dict for {k word} [expected $operations $memory] {
+        set rise [edge_time $k]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            set new [expr {($word >> $bit) & 1}]
+            if {$new == (($held >> $bit) & 1)} {
+                continue
+            }
+            set edge [expr {$new ? "rise" : "fall"}]
+            if {[catch {wave::cross $wave q$bit [expr {$vdd / 2}] $edge $rise} time]} {
+                lappend times $k $bit {}
+            } else {
+                lappend times $k $bit [expr {$time - $rise}]
+            }
+        }
+        set held $word
+    }
+    return $times
 }
 
 # time from each rising edge of a read to the rising edge of SAE
