@@ -16,20 +16,25 @@ if {[catch {trim::search $header $netlist [file join $dir search]} search]} {
 set code [dict get $search code]
 puts "trim search: code $code"
 
-# two warm-up cycles, then 16 measured cycles
+# the array starts from the checkerboard; each row in turn is written with its inverse and read, so every
+# written bit flips and every output changes on every read
+macro::netlist $netlist
+set checkerboard {}
 set operations {}
-for {set row 0} {$row < 9} {incr row} {
-    lappend operations [list write $row [macro::checkerboard $row [expr {$row % 2}]]] [list read $row]
+for {set row 0} {$row < 16} {incr row} {
+    lappend checkerboard $row [macro::checkerboard $row 0]
+    lappend operations [list write $row [macro::checkerboard $row 1]] [list read $row]
 }
-set from [macro::edge_time 2]
-set to [macro::edge_time 18]
+set from [macro::edge_time 0]
+set to [macro::edge_time [llength $operations]]
 set stop [expr {$to + 20e-9}]
-set control [list ".control" "save i(vsupply)" "tran [format %.4g $macro::step] [format %.4e $stop]" \
+set control [list ".ic [join [macro::initial $checkerboard $vdd]]" ".control" "save i(vsupply)" \
+    "tran [format %.4g $macro::step] [format %.4e $stop]" \
     "meas tran iavg avg i(vsupply) from=[format %.4e $from] to=[format %.4e $to]" \
     "let idd = -iavg" "echo \"idd = \$&idd\"" ".endc"]
 set deck [file join $dir active.sp]
 set channel [open $deck w]
-puts $channel [macro::deck $header $netlist $operations $code $corner $vdd $control]
+puts $channel [macro::deck $header $netlist $operations $code $corner $vdd $control [list 0 $vdd $stop $vdd]]
 close $channel
 
 if {[catch {spice::run $deck} log]} {
