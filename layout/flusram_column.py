@@ -132,11 +132,11 @@ def array():
 # periphery rows
 
 def read_front(row):
-    mi_n = row.mos("nmos", 0.15, 0.25, 0.55)
+    mi_n = row.mos("nmos", 0.15, 0.25, 0.55, inner=True)
     mi_p = row.mos("pmos", 0.3, 0.13, 0.62)
-    ck_n = row.mos("nmos", 0.3, 0.25, 1.75)
+    ck_n = row.mos("nmos", 0.5, 0.25, 1.75)
     ck_p = row.mos("pmos", 0.5, 0.13, 1.78)
-    sense_n = row.mos("nmos", 0.3, 0.25, 2.93)
+    sense_n = row.mos("nmos", 0.3, 0.25, 2.93, inner=True)
     sense_p = row.mos("pmos", 0.5, 0.13, 2.94)
     pre = row.mos("pmos", 0.5, 0.3, 4.43)
     for device, index in [(mi_n, 0), (mi_p, 0), (ck_n, 1), (ck_p, 1), (sense_n, 0), (sense_p, 0), (pre, 0)]:
@@ -166,16 +166,16 @@ def read_front(row):
     row.finish()
 
 
-def c2mos_pair(row, outer_gate, outer_pad, inner_poly_net, inner_m1_net, outer_near_n):
+def c2mos_pair(row, outer_gate, outer_pad, inner_poly_net, inner_m1_net, outer_near_n, stage_n, stage_p):
     """a clocked stage and its keeper side by side: keeper on the left, stage on the right, output between"""
     kn1 = row.mos("nmos", 0.15, 0.25, 0.5)
     kn2 = row.mos("nmos", 0.15, 0.25, 1.70)
-    sn2 = row.mos("nmos", 0.3, 0.25, 2.9)
-    sn1 = row.mos("nmos", 0.3, 0.25, 4.04)
+    sn2 = row.mos("nmos", *stage_n, 2.9)
+    sn1 = row.mos("nmos", *stage_n, 4.04)
     kp1 = row.mos("pmos", 0.15, 0.13, 0.55)
     kp2 = row.mos("pmos", 0.15, 0.13, 1.63)
-    sp2 = row.mos("pmos", 0.5, 0.13, 2.71)
-    sp1 = row.mos("pmos", 0.5, 0.13, 4.1)
+    sp2 = row.mos("pmos", *stage_p, 2.71)
+    sp1 = row.mos("pmos", *stage_p, 4.1)
     for device, index in [(kn1, 0), (sn1, 1), (kp1, 0), (sp1, 1)]:
         row.tie(device, index)
     for first, second in [(kn1, kn2), (kn2, sn2), (sn2, sn1), (kp1, kp2), (kp2, sp2), (sp2, sp1)]:
@@ -214,12 +214,12 @@ def c2mos_pair(row, outer_gate, outer_pad, inner_poly_net, inner_m1_net, outer_n
 
 
 def nand_output(row):
-    sr_n = row.mos("nmos", 0.15, 0.25, 0.5)
-    si_n = row.mos("nmos", 0.15, 0.25, 1.70)
+    sr_n = row.mos("nmos", 0.5, 0.25, 0.5)
+    si_n = row.mos("nmos", 0.5, 0.25, 1.83)
     sr_p = row.mos("pmos", 0.3, 0.13, 0.6)
-    si_p = row.mos("pmos", 0.3, 0.13, 1.78)
-    out_n = row.mos("nmos", 0.75, 0.3, 3.3)
-    out_p = row.mos("pmos", 1.5, 0.3, 3.3, ng=2)
+    si_p = row.mos("pmos", 0.75, 0.3, 1.78)
+    out_n = row.mos("nmos", 0.5, 0.3, 3.3)
+    out_p = row.mos("pmos", 1.0, 0.3, 3.3, ng=2)
     for device, index in [(sr_n, 0), (sr_p, 0), (si_p, 1), (out_n, 0), (out_p, 0), (out_p, 2)]:
         row.tie(device, index)
     row.join(sr_n, 1, si_n, 0)
@@ -313,14 +313,14 @@ def cross_coupled(row):
 def periphery():
     rows = []
     top = -0.45
-    for height, mirrored, n_width, p_width in [(3.4, False, 0.3, 0.5), (3.6, True, 0.3, 0.5), (3.6, False, 0.3, 0.5),
-                                               (3.9, True, 0.75, 0.75), (3.4, False, 0.6, 0.3), (3.4, True, 0.3, 0.6)]:
+    for height, mirrored, n_width, p_width in [(3.6, False, 0.5, 0.5), (3.6, True, 0.3, 0.5), (3.95, False, 0.4, 0.75),
+                                               (3.65, True, 0.5, 0.75), (3.4, False, 0.6, 0.3), (3.4, True, 0.3, 0.6)]:
         rows.append(Row(top, height, mirrored, n_width, p_width, (0, WIDTH)))
         top -= height
     front, master, slave, output, write, cross = rows
     read_front(front)
-    c2mos_pair(master, "SO", "MB", "SAE", "SAEB", True)
-    c2mos_pair(slave, "M_SLAVE", "SB", "SAEB", "SAE", False)
+    c2mos_pair(master, "SO", "MB", "SAE", "SAEB", True, (0.3, 0.25), (0.5, 0.13))
+    c2mos_pair(slave, "M_SLAVE", "SB", "SAEB", "SAE", False, (0.4, 0.25), (0.75, 0.3))
     nand_output(output)
     write_driver(write)
     cross_coupled(cross)
