@@ -32,13 +32,13 @@ proc spice::errors {text} {
     set found {}
     set held {}
     foreach line [split $text \n] {
-        # a singular matrix on the way to an operating point that gmin stepping then found is a failed try,
-        # not a fault; it counts only when no completed stepping follows before the transient starts
+        # a singular matrix on the way to an operating point that gmin or source stepping then found is a
+        # failed try, not a fault; it counts only when no completed stepping follows before the transient starts
         if {[regexp -nocase {singular matrix} $line]} {
             lappend held [string trim $line]
             continue
         }
-        if {[regexp -nocase {gmin stepping completed} $line]} {
+        if {[regexp -nocase {(gmin|source) stepping completed} $line]} {
             set held {}
             continue
         }

@@ -71,6 +71,10 @@ test log-7 {a singular matrix outside gmin stepping fails} -body {
     spice::read_log [file join $cases singular_transient.log]
 } -returnCodes error -match glob -result {*singular matrix*}
 
+test log-8 {a singular matrix before source stepping that completed passes} -body {
+    spice::values [spice::read_log [file join $cases source_completed.log]] bits_ok
+} -result {bits_ok 256.0}
+
 # runs
 
 test run-1 {a deck runs and its log holds the value} -constraints ngspice -body {
