@@ -3,39 +3,41 @@
 .subckt flusram_replica RWLR TRIM0 TRIM1 TRIM2 PCHB SAE VDD VSS
 
 * replica stacks
-* sixteen copies of the cell's read stack with the storage gate high: RWLR carries the sixteen read gates
-* of a row, and sixteen cell currents make RBLR's own junctions, wire and detector a short code 0
-xrd_q0 rs0 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of the cell
+* sixteen copies of the cell's read stack: RWLR carries the sixteen read gates of a row, and sixteen cell
+* currents make RBLR's own junctions, wire and detector a short code 0. The storage gates sit on stop,
+* which is high like a stored 1 until the detector trips and then shuts the stacks, so RBLR is not pulled
+* on to ground while SAE ends the read
+xrd_q0 rs0 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of the cell
 xrd_wl0 RBLR RWLR rs0 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q1 rs1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q1 rs1 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl1 RBLR RWLR rs1 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q2 rs2 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q2 rs2 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl2 RBLR RWLR rs2 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q3 rs3 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q3 rs3 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl3 RBLR RWLR rs3 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q4 rs4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q4 rs4 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl4 RBLR RWLR rs4 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q5 rs5 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q5 rs5 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl5 RBLR RWLR rs5 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q6 rs6 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q6 rs6 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl6 RBLR RWLR rs6 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q7 rs7 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q7 rs7 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl7 RBLR RWLR rs7 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q8 rs8 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q8 rs8 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl8 RBLR RWLR rs8 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q9 rs9 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q9 rs9 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl9 RBLR RWLR rs9 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q10 rs10 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q10 rs10 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl10 RBLR RWLR rs10 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q11 rs11 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q11 rs11 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl11 RBLR RWLR rs11 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q12 rs12 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q12 rs12 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl12 RBLR RWLR rs12 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q13 rs13 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q13 rs13 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl13 RBLR RWLR rs13 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q14 rs14 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q14 rs14 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl14 RBLR RWLR rs14 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrd_q15 rs15 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrd_q15 rs15 stop VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrd_wl15 RBLR RWLR rs15 VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * precharge
@@ -104,6 +106,12 @@ xdet_p4 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xdet_n4 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdet_p5 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xdet_n5 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* stack cut-off
+* about 1 ns after det rises, a few ns ahead of SAE at tt; the small gate adds little to det, whose every 0.1 ns
+* moves code 7 at ss_cold (below)
+xstop_n stop det VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sixteen storage gates
+xstop_p stop det VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ back high once precharge clears det
 
 * sense-enable driver into 16 columns and the control
 * every 0.1 ns that this driver takes at tt costs about 7 ns at code 7 at ss_cold, because the trim caps

@@ -19,6 +19,7 @@ SWITCHES = [0.6, 0.7, 0.8, 1.15, 1.5, 2.05, 2.75]
 SWITCH_L = 0.25
 FOOT_TIE = (0.15, 0.13)
 DETECTOR = {"n": (1.8, 0.25, 6), "p": (3, 0.13, 6)}
+STOP_INVERTER = {"n": (0.3, 0.25, 1), "p": (0.3, 0.3, 1)}
 SAE_FIRST = {"n": (3, 0.35, 3), "p": (0.15, 0.3, 1)}
 SAE_SECOND = {"n": (0.6, 0.25, 1), "p": (14, 0.25, 10)}
 PCHB_INVERTER = {"n": (1, 0.3, 1), "p": (3, 0.3, 2)}
@@ -54,7 +55,7 @@ KIT_CELLS = {
 # floorplan: the stacks at the column's own x, trunks beside them, caps in shelves to the right, each over its
 # switch and decode with its foot tie under the top plate's drop, the sense row below
 STRIP_LEFT = 3.9
-STRIP_VDD, STRIP_VSS = 4.15, 4.84
+STRIP_STOP, STRIP_VSS = 4.15, 4.84
 TRUNK = {"VSS": 6.45, "VDD": 6.95, "TRIM0": 7.45, "TRIM1": 7.95, "TRIM2": 8.45, "t01": 8.95}
 CAPS_LEFT = 9.9
 SPINE = (CAPS_LEFT - 0.28, CAPS_LEFT + 1.36)
@@ -64,6 +65,7 @@ BUSES = {"t01": 3.35, "TRIM0": 3.8, "TRIM1": 4.25, "TRIM2": 4.7}
 KIT_HEIGHT = 3.78
 FOOT, EXIT = 1.95, 1.8
 SENSE_TOP, SENSE_HEIGHT = -0.9, 5.4
+STOP_TRACK = 0.7
 PRECHARGE_X = 10.0
 
 
@@ -97,10 +99,10 @@ def stack_cell(row):
     f = Frame(row_base(row), CELL, row % 2 == 1)
     read_stack(f)
 
-    # storage gate to VDD, read gate to RWLR
-    f.poly_contact(STRIP_VDD, GATE_Q)
-    f.box("Metal1", STRIP_VDD - 0.105, GATE_Q - 0.215, STRIP_VDD + 0.105, GATE_Q + 0.215)
-    square("Via1", STRIP_VDD, f.y(GATE_Q), 0.19)
+    # storage gate to stop, read gate to RWLR
+    f.poly_contact(STRIP_STOP, GATE_Q)
+    f.box("Metal1", STRIP_STOP - 0.105, GATE_Q - 0.215, STRIP_STOP + 0.105, GATE_Q + 0.215)
+    square("Via1", STRIP_STOP, f.y(GATE_Q), 0.19)
     f.poly_contact(RWL_PAD, GATE_WL)
     f.box("Metal1", RWL_PAD - 0.105, GATE_WL - 0.215, RWL_PAD + 0.105, GATE_WL + 0.215)
     square("Via1", RWL_PAD, f.y(GATE_WL), 0.19)
@@ -368,10 +370,26 @@ def sense(right):
     square("Via2", gate, row.y(middle), 0.19)
     drains(row, [det_n, det_p], row.gm)
 
+    # stop from det, right against the detector
+    # its gate is contacted where the det line crosses the link, so that det takes no wire but the gate's own poly
+    stop_x = right_edge(det_n, det_p) + 0.21
+    stop_n, stop_p = inverter(STOP_INVERTER, stop_x)
+    poly_contact(max(stop_n.polys[0][0], stop_p.polys[0][0]) + 0.065, row.y(row.gm))
+
+    # stop over the det line in M2, then along the row in M3 to the strip
+    n_drain, p_drain = stop_n.contacts[1], stop_p.contacts[1]
+    row.pin(n_drain, sum(stop_n.band) / 2, "up")
+    row.pin(p_drain, sum(stop_p.band) / 2, "down")
+    row.box("Metal2", n_drain - 0.1, STOP_TRACK - 0.145, p_drain + 0.1, sum(stop_p.band) / 2 + 0.145)
+    via(2, n_drain, row.y(STOP_TRACK))
+    m3(row.y(STOP_TRACK), STRIP_STOP, n_drain)
+    via(2, STRIP_STOP, row.y(STOP_TRACK))
+
     # det cleared while the precharge is on
-    det_clear = device("nmos", DET_CLEAR, right_edge(det_n, det_p) + gap)
-    row.gate(det_clear, det_clear.x0 - 0.45, row.gl)
-    row.stack(det_clear.x0 - 0.45, row.gl, [1, 2], "wide")
+    # its gate contact is on the right, so that it sits close to the stop inverter and the det line stays short
+    det_clear = device("nmos", DET_CLEAR, right_edge(stop_n, stop_p) + 0.21)
+    row.gate(det_clear, det_clear.x1 + 0.3, row.gl, finger=-1)
+    row.stack(det_clear.x1 + 0.3, row.gl, [1, 2], "wide")
     pchbb_from = pgl_x - 0.45
     drains(row, [det_clear], row.gm)
 
@@ -445,10 +463,10 @@ row, middle = sense(right)
 
 # supplies, trim inputs and RBLR between the blocks
 vss_rail, vdd_rail = row.y(0), row.y(row.height)
-for x, rail in [(STRIP_VSS, vss_rail), (STRIP_VDD, vdd_rail), (TRUNK["VSS"], vss_rail), (TRUNK["VDD"], vdd_rail)]:
+for x, rail in [(STRIP_VSS, vss_rail), (TRUNK["VSS"], vss_rail), (TRUNK["VDD"], vdd_rail)]:
     square("Via1", x, rail, 0.19)
 m2(STRIP_VSS, vss_rail, height - 0.5)
-m2(STRIP_VDD, vdd_rail, height - 0.5)
+m2(STRIP_STOP, row.y(STOP_TRACK), height - 0.5)
 m2(TRUNK["VSS"], vss_rail, last.y(0))
 m2(TRUNK["VDD"], vdd_rail, last.y(KIT_HEIGHT))
 for net, y in BUSES.items():
