@@ -32,11 +32,11 @@ xsense_n SO RBL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u
 * C2MOS master-slave, transparent master while SAE is low, so Q moves only on the rising edge.
 * NMOS at l=0.25u like the read stack, so the setup time follows the cell and the replica over corners
 * instead of the far slower minimum-length library flop.
-* everything after SAE (clock inverter, slave, reset nand, Q driver) must finish within the SAE pulse at
+* everything after SAE (clock inverter, slave, reset nand, Q driver) must finish well inside the cycle at
 * ss_cold on a mismatched die, so its PMOS are at l=0.3u and none of its devices is at minimum area;
-* SAE to Q is about 40 ns at ss_cold against 130 ns with minimum-length PMOS
+* with 0.13u PMOS a slow die left Q unsettled at the next rising edge
 xck_p SAEB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ local clock inverter; SAEB rises only at the end of the read
-xck_n SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ SAEB falls into the slave PMOS, 4 ns sooner than 0.3u at ss_cold
+xck_n SAEB SAE VSS VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ SAEB falls into the slave PMOS
 xm_p1 m_p SO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ master input, open while SAE is low
 xm_p2 M SAE m_p VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_n2 M SAEB m_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -47,15 +47,15 @@ xmk_p1 mk_p MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u
 xmk_p2 M SAEB mk_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmk_n2 M SAE mk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmk_n1 mk_n MB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xs_p1 s_p M VDD VDD sg13_lv_pmos w=0.75u l=0.3u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ slave input, open while SAE is high; 2.3x the current of l=0.13u at ss_cold
-xs_p2 S SAEB s_p VDD sg13_lv_pmos w=0.75u l=0.3u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ no wider: s_p1 loads M, which sets the capture's setup time
-xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xs_p1 s_p M VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ slave input, open while SAE is high; 2.3x the current of l=0.13u at ss_cold
+xs_p2 S SAEB s_p VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ no wider: s_p1 loads M, which sets the setup time, and every read swings these gates
+xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * the slave's loop gate is a nand with RSTN, so reset holds SB high and the keeper clears S and Q
-xsi_p SB S VDD VDD sg13_lv_pmos w=0.75u l=0.3u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ SB rises into the Q driver; 0.3u/0.13u took 60 ns and twice that on a mismatched die
-xsi_n SB S si_n VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsi_p SB S VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ SB rises into the Q driver
+xsi_n SB S si_n VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xsr_p SB RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ reset pull-up, off the data path
-xsr_n si_n RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ in series with si_n, so as wide
+xsr_n si_n RSTN VSS VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ in series with si_n, so as wide
 xsk_p1 sk_p SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_p2 S SAE sk_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsk_n2 S SAEB sk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -63,8 +63,8 @@ xsk_n1 sk_n SB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u
 
 * output driver
 * l=0.3u like the rest of the read path: a kit inverter slows 24x to ss_cold, this one about 6x
-xout_p Q SB VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 5 fF pin load and the output wire in 4 ns at ss_cold
-xout_n Q SB VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xout_p Q SB VDD VDD sg13_lv_pmos w=0.8u l=0.3u ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 5 fF pin load and the output wire
+xout_n Q SB VSS VSS sg13_lv_nmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * write driver
 * WE low parks both lines at VDD: nothing floats, the cross-coupled pair carries no current, and the

@@ -134,7 +134,7 @@ def array():
 def read_front(row):
     mi_n = row.mos("nmos", 0.15, 0.25, 0.55, inner=True)
     mi_p = row.mos("pmos", 0.3, 0.13, 0.62)
-    ck_n = row.mos("nmos", 0.5, 0.25, 1.75)
+    ck_n = row.mos("nmos", 0.4, 0.25, 1.75)
     ck_p = row.mos("pmos", 0.5, 0.13, 1.78)
     sense_n = row.mos("nmos", 0.3, 0.25, 2.93, inner=True)
     sense_p = row.mos("pmos", 0.5, 0.13, 2.94)
@@ -214,12 +214,12 @@ def c2mos_pair(row, outer_gate, outer_pad, inner_poly_net, inner_m1_net, outer_n
 
 
 def nand_output(row):
-    sr_n = row.mos("nmos", 0.5, 0.25, 0.5)
-    si_n = row.mos("nmos", 0.5, 0.25, 1.83)
+    sr_n = row.mos("nmos", 0.4, 0.25, 0.5)
+    si_n = row.mos("nmos", 0.4, 0.25, 1.83)
     sr_p = row.mos("pmos", 0.3, 0.13, 0.6)
-    si_p = row.mos("pmos", 0.75, 0.3, 1.78)
-    out_n = row.mos("nmos", 0.5, 0.3, 3.3)
-    out_p = row.mos("pmos", 1.0, 0.3, 3.3, ng=2)
+    si_p = row.mos("pmos", 0.6, 0.3, 1.78)
+    out_n = row.mos("nmos", 0.4, 0.3, 3.3)
+    out_p = row.mos("pmos", 0.8, 0.3, 3.3, ng=2)
     for device, index in [(sr_n, 0), (sr_p, 0), (si_p, 1), (out_n, 0), (out_p, 0), (out_p, 2)]:
         row.tie(device, index)
     row.join(sr_n, 1, si_n, 0)
@@ -313,14 +313,14 @@ def cross_coupled(row):
 def periphery():
     rows = []
     top = -0.45
-    for height, mirrored, n_width, p_width in [(3.6, False, 0.5, 0.5), (3.6, True, 0.3, 0.5), (3.95, False, 0.4, 0.75),
-                                               (3.65, True, 0.5, 0.75), (3.4, False, 0.6, 0.3), (3.4, True, 0.3, 0.6)]:
+    for height, mirrored, n_width, p_width in [(3.5, False, 0.4, 0.5), (3.6, True, 0.3, 0.5), (3.7, False, 0.3, 0.6),
+                                               (3.4, True, 0.4, 0.6), (3.4, False, 0.6, 0.3), (3.4, True, 0.3, 0.6)]:
         rows.append(Row(top, height, mirrored, n_width, p_width, (0, WIDTH)))
         top -= height
     front, master, slave, output, write, cross = rows
     read_front(front)
     c2mos_pair(master, "SO", "MB", "SAE", "SAEB", True, (0.3, 0.25), (0.5, 0.13))
-    c2mos_pair(slave, "M_SLAVE", "SB", "SAEB", "SAE", False, (0.4, 0.25), (0.75, 0.3))
+    c2mos_pair(slave, "M_SLAVE", "SB", "SAEB", "SAE", False, (0.3, 0.25), (0.6, 0.3))
     nand_output(output)
     write_driver(write)
     cross_coupled(cross)
