@@ -41,10 +41,10 @@ xpc mid2 C VDD VDD sg13_lv_pmos w={wp} l=0.3u ad={wp*0.34u} as={wp*0.34u} pd={2*
 .ends flusram_ctrl_nor3
 
 * transparent while EN is high; Q follows D
-.subckt flusram_ctrl_latch D EN ENB Q VDD VSS wn=0.5u wp=1u
+.subckt flusram_ctrl_latch D EN ENB Q VDD VSS wn=0.5u wp=1u wcn=0.5u wcp=1u
 xin_p1 in_p D VDD VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ stacked pull-up twice the NMOS, PMOS being weaker near threshold
-xin_p2 store ENB in_p VDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as the other pull-up
-xin_n2 store EN in_n VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives only the output inverter and the keeper
+xin_p2 store ENB in_p VDD sg13_lv_pmos w={wcp} l=0.3u ad={wcp*0.34u} as={wcp*0.34u} pd={2*wcp+0.68u} ps={2*wcp+0.68u}  $ width from the instance
+xin_n2 store EN in_n VSS sg13_lv_nmos w={wcn} l=0.3u ad={wcn*0.34u} as={wcn*0.34u} pd={2*wcn+0.68u} ps={2*wcn+0.68u}  $ width from the instance
 xin_n1 in_n D VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as the other pull-down
 xkeep_p1 keep_p Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper: holds the state only, least size
 xkeep_p2 store EN keep_p VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper
@@ -69,8 +69,8 @@ xrwlen_off rwlen_off RWLENF VDD VSS flusram_ctrl_inv wn=0.3u wp=1.2u  $ one gate
 xwe_off we_off WEF VDD VSS flusram_ctrl_inv wn=0.3u wp=1.2u  $ one gate
 xopen latch_enb clock_b wwlen_off rwlen_off VDD VSS flusram_ctrl_nand3 wn=1.5u wp=1.5u  $ six latch PMOS gates and a buffer
 xopen_buf latch_en latch_enb VDD VSS flusram_ctrl_inv wn=0.75u wp=3u  $ six latch NMOS gates and the data gate
-xdata_open data_enb latch_en we_off VDD VSS flusram_ctrl_nand2 wn=2u wp=2u  $ sixteen latch PMOS gates and a buffer
-xdata_open_buf data_en data_enb VDD VSS flusram_ctrl_inv wn=1u wp=4u  $ sixteen latch NMOS gates
+xdata_open data_enb latch_en we_off VDD VSS flusram_ctrl_nand2 wn=1u wp=1u  $ sixteen latch PMOS gates and a buffer
+xdata_open_buf data_en data_enb VDD VSS flusram_ctrl_inv wn=0.5u wp=2u  $ sixteen latch NMOS gates
 
 * address and operation latches
 xlatch_a0 A0 latch_en latch_enb addr0 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ two predecode gates and the complement
@@ -86,22 +86,23 @@ xlatch_wen WEN latch_en latch_enb wen_q VDD VSS flusram_ctrl_latch wn=0.3u wp=1.
 xwen_b wen_b wen_q VDD VSS flusram_ctrl_inv wn=0.3u wp=1.2u  $ one request gate
 
 * data latches
-xlatch_d0 D0 data_en data_enb DQ0 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d1 D1 data_en data_enb DQ1 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d2 D2 data_en data_enb DQ2 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d3 D3 data_en data_enb DQ3 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d4 D4 data_en data_enb DQ4 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d5 D5 data_en data_enb DQ5 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d6 D6 data_en data_enb DQ6 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d7 D7 data_en data_enb DQ7 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d8 D8 data_en data_enb DQ8 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d9 D9 data_en data_enb DQ9 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d10 D10 data_en data_enb DQ10 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d11 D11 data_en data_enb DQ11 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d12 D12 data_en data_enb DQ12 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d13 D13 data_en data_enb DQ13 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d14 D14 data_en data_enb DQ14 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
-xlatch_d15 D15 data_en data_enb DQ15 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u  $ the column's data inverter, a pull-down gate and 30 um of wire
+* narrow clock devices: data_en swings every cycle, and the data have the whole low phase to settle
+xlatch_d0 D0 data_en data_enb DQ0 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d1 D1 data_en data_enb DQ1 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d2 D2 data_en data_enb DQ2 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d3 D3 data_en data_enb DQ3 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d4 D4 data_en data_enb DQ4 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d5 D5 data_en data_enb DQ5 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d6 D6 data_en data_enb DQ6 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d7 D7 data_en data_enb DQ7 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d8 D8 data_en data_enb DQ8 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d9 D9 data_en data_enb DQ9 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d10 D10 data_en data_enb DQ10 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d11 D11 data_en data_enb DQ11 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d12 D12 data_en data_enb DQ12 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d13 D13 data_en data_enb DQ13 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d14 D14 data_en data_enb DQ14 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
+xlatch_d15 D15 data_en data_enb DQ15 VDD VSS flusram_ctrl_latch wn=0.5u wp=2u wcn=0.2u wcp=0.4u  $ the column's data inverter, a pull-down gate and 30 um of wire
 
 * predecode, active low
 * settles while CLK is low, so it is off the enable path; sized for the select edges of the next address
