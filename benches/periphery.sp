@@ -2,10 +2,9 @@ periphery: control and row decoder with the replica and column loads
 
 .csparam supply = {vdd}
 
-* supply ramp through the source impedance
-vsupply vdd_src 0 pwl(0 0 200n {vdd})
-rsupply vdd_src vdd 5
-cbypass vdd 0 1n
+* supply ramp on the supply node itself; behind 5 ohm and a 1 nF bypass the solver stopped on that node as the
+* replica shut its stacks at sf_cold
+vsupply vdd 0 pwl(0 0 200n {vdd})
 vss vss 0 0
 
 * pins through 2 kohm with 2 ns edges
