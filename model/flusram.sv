@@ -105,37 +105,37 @@ module flusram #(
     if (name == "tt") begin
       vdd = 0.50;
       temperature = 27.0;
-      clock_wordline = 11.027;
-      row_rise = 4.244;
-      row_fall = 3.478;
-      i_replica = 19.829;
-      v_trip = 0.223195;
+      clock_wordline = 11.016;
+      row_rise = 4.227;
+      row_fall = 3.476;
+      i_replica = 19.7072;
+      v_trip = 0.22319;
       c_rblr = 0.0;
       mim_scale = 1.0;
       trim_cap = '{89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51};
-      sae_path = 5.4446;
-      sae_q = 7.390;
-      release_sae = 4.488;
-      select = 9.740;
-      timer = 8.388;
-      flip = 2.335;
+      sae_path = 5.5566;
+      sae_q = 6.457;
+      release_sae = 4.502;
+      select = 9.934;
+      timer = 8.370;
+      flip = 2.334;
     end else if (name == "ss_cold") begin
       vdd = 0.45;
       temperature = 0.0;
-      clock_wordline = 115.218;
-      row_rise = 85.802;
-      row_fall = 52.653;
-      i_replica = 1.69249;
-      v_trip = 0.201293;
+      clock_wordline = 115.153;
+      row_rise = 85.756;
+      row_fall = 52.670;
+      i_replica = 1.68548;
+      v_trip = 0.201288;
       c_rblr = 0.0;
       mim_scale = 1.0;
       trim_cap = '{98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42};
-      sae_path = 69.5413;
-      sae_q = 115.988;
-      release_sae = 23.796;
-      select = 75.389;
-      timer = 72.983;
-      flip = 39.939;
+      sae_path = 71.7319;
+      sae_q = 44.409;
+      release_sae = 23.914;
+      select = 76.141;
+      timer = 73.041;
+      flip = 39.838;
     end
   endtask
 

@@ -267,6 +267,14 @@ proc model::access_deck {header netlist corner vdd windows} {
     if {[string first $include $text] < 0} {
         error "the macro deck no longer includes the top level as $include"
     }
+
+    # gear, not trapezoidal: with trapezoidal steps the solver stopped at ss_cold in the read at code 5, 446 ns
+    # after CLK, on the gate of a cell's PMOS in column 0
+    set trapezoidal ".option method=trap "
+    if {[string first $trapezoidal $text] < 0} {
+        error "the macro deck no longer sets trapezoidal integration as '$trapezoidal'"
+    }
+    set text [string map [list $trapezoidal ".option method=gear "] $text]
     return [string map [list $include [reduced_top $header $netlist]] $text]
 }
 
