@@ -38,8 +38,11 @@ set inverse0 [expr {[dict get $memory 0] ^ 0xffff}]
 set inverse15 [expr {[dict get $memory 15] ^ 0xffff}]
 set operations [list {read 0} {read 15} [list write 0 $inverse0] [list write 15 $inverse15] {read 0} {read 15}]
 
-# one more period, so that an output that settles after the last sample is still timed
+# the supply is up and the cells hold their words from the start, so reset and the first edge come early; one
+# more period, so that an output that settles after the last sample is still timed
 set macro::edge 1e-9
+set macro::power_up 300e-9
+set macro::reset_release 200e-9
 macro::netlist $netlist
 set stop [expr {[macro::edge_time [llength $operations]] + $macro::period}]
 set probes [list v(clk) v(xdut.sae) {*}[macro::outputs]]
