@@ -5,8 +5,8 @@ set header [spice::read_text $env(SIGNOFF_HEADER)]
 set netlist $env(SIGNOFF_NETLIST)
 set dir $env(SIGNOFF_DIR)
 
-# the record runs on 130 ns past the wordline, because the capture of code 7 at ss_cold reaches Q about 120 ns
-# after SAE, which rises 340 ns into the deck
+# the record runs on 130 ns past the wordline, more than the capture of code 7 at ss_cold needs to reach Q
+# (about 45 ns after SAE, which rises 340 ns into the deck)
 if {[catch {
     set run [trim::simulate $header $netlist [file join $dir codes] all {} {} [list $trim::wordline_off 550e-9]]
     set reads {}

@@ -108,8 +108,7 @@ xdet_p5 det RBLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xdet_n5 det RBLR VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * stack cut-off
-* about 1 ns after det rises, a few ns ahead of SAE at tt; the small gate adds little to det, whose every 0.1 ns
-* moves code 7 at ss_cold (below)
+* stop falls about as SAE rises; a small gate, since every 0.1 ns on det moves code 7 at ss_cold (below)
 xstop_n stop det VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sixteen storage gates
 xstop_p stop det VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ back high once precharge clears det
 

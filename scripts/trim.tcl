@@ -24,11 +24,12 @@ namespace eval trim {
     # (192.8 ns) leave RBLR 9 mV short.
     # The search accepts codes up to 5 and rejects a die whose guard would be 6 or 7, since it runs at 27 C
     # and 0.5 V and cannot tell a slow die, on which code 6 fails back-to-back reads, from a fast one. With
-    # the trim deck at reltol 1e-4 a nominal ff die first passes at code 3 and takes code 4.
+    # the trim deck at reltol 1e-4 a nominal ff die first passes at code 4 and takes code 5, and an fs die
+    # first passes at code 3 and takes code 4.
     variable cycle_sae_ns 190
     variable last_code 5
 
-    # A nominal die at tt, ss and sf first passes at code 4, one at ff or fs at code 3, and of 50 mismatch
+    # A nominal die at tt, ss, sf and ff first passes at code 4, one at fs at code 3, and of 50 mismatch
     # samples at tt and at ss none passed below 3 (the trim population record). The search therefore
     # reads three codes in one deck from the code below the one that the die's process is expected to
     # pass, which for most dies holds the first passing code, the failing code below it and the guard. It
