@@ -170,3 +170,26 @@ in the same way by a reviewer who had no part in the revision.
      - medium
      - The model bench includes the control and compares CLK to Q at half supply into 5 fF.
      - model_agreement at every corner (model bench)
+
+Cases found after landing
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On mismatched dies at ss_cold, minimum-length PMOS after SAE left Q unsettled at the next edge.
+     - high
+     - Capture PMOS at l = 0.3 um.
+     - mismatch_read at ss_cold
+   * - L2
+     - With a real checkerboard, average supply current was 2.07 uA.
+     - medium
+     - Replica stacks stop at the detector; narrower data latch clocks.
+     - active_current at tt
