@@ -52,7 +52,8 @@ Block diagram
        Q driver, and a cross-coupled write driver on the write bitlines. Drawn.
    * - flusram_replica
      - 16 read stacks on RBLR, seven trim capacitors switched by TRIM as a thermometer code, a detector that
-       is a copy of the sense inverter, and the SAE driver into 16 columns. Drawn.
+       is a copy of the sense inverter and shuts the stacks once it trips, and the SAE driver into 16 columns.
+       Drawn.
 
 Pins
 ----
@@ -161,8 +162,11 @@ the first rising edge of CLK 300 ns after that.
 After reset Q is 0, every wordline and enable is low, and the bitlines are precharged. The contents of the
 array are undefined after power-up, so every word must be written before it is read.
 
-RSTN may also be asserted in operation. Every enable and wordline is then low within the reset time of the
-timing table, and the word of a cycle cut by RSTN is undefined.
+RSTN may also be asserted in operation. In operation RSTN must stay low for at least 290 ns with an edge of
+at most 2 ns, as the periphery testbench drives it through 2 kohm during a write. Every enable and wordline is
+then low within the reset time of the timing table, and the word of a cycle cut by RSTN is undefined. A slower
+edge lengthens the reset time, and a shorter pulse can leave Q uncleared. The periphery testbench holds no
+capture flop, so the clearing of Q by a pulse in operation has not been simulated.
 
 Operation
 ---------
@@ -174,7 +178,7 @@ ends the cycle. The wordlines fall, the precharge restores RBL and RBLR, and SAE
 
 A write starts on the rising edge with WEN and CEN low. WE rises first and pulls one of each column's write
 bitlines low from the latched data. The write wordline (WWL) follows once the bitline has flipped, and the
-write timer holds it high for 3.9 times (ss_cold) to 12.8 times (ff_hot) the time that a cell takes to flip
+write timer holds it high for 3.9 times (ss_cold) to 12.7 times (ff_hot) the time that a cell takes to flip
 from the opposite value (write_time_ratio of the periphery testbench), before WWL and then WE fall. Q holds
 its last read value.
 
@@ -192,7 +196,7 @@ wire loads of 16 columns on every line. Every pin is driven through 2 kohm with 
 5 ns after each falling edge of CLK (and, inverted, 100 ns after each rising edge, to test the latches), and
 CLK is high for 200 ns of each 500 ns cycle. Edges are taken at half the supply, and a row select counts as
 settled at nine tenths of it. Each figure is the worst of the testbench's cycles. These runs are periphery-tt
-to periphery-fs_hot (see Runs), single runs on commit 694389e.
+to periphery-fs_hot (see Runs), single runs on commit 4ce1dc9.
 
 .. list-table:: Timing, times in ns after the rising edge of CLK unless stated
    :header-rows: 1
@@ -227,11 +231,11 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 295
      - march
    * - Latch and decoder delay, input change to row select and data settled (the least setup time shown)
-     - 15.4
+     - 15.3
      - 94
      - 10.0
-     - 31.9
-     - 12.5
+     - 32.1
+     - 12.6
      - periphery
    * - Hold t\ :sub:`H`, inputs held after CLK rising
      - 20
@@ -241,24 +245,24 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 10
      - march
    * - Input latches closed after CLK rising (hold_ns)
-     - 6.4
-     - 32.2
-     - 3.0
-     - 12.4
-     - 4.2
+     - 6.2
+     - 31.2
+     - 2.9
+     - 11.9
+     - 4.0
      - periphery
    * - CLK to Q at half supply into 5 fF, chosen code, whole macro
-     - 36.3 (code 5)
+     - 35.8 (code 5)
      -
      -
      -
      -
      - access
    * - CLK to Q at half supply into 5 fF, chosen code, model bench's transistor deck
-     - 36.2 (code 5)
-     - 446.0 (code 5)
-     - 9.8 (code 4)
-     - 122.0 (code 5)
+     - 35.6 (code 5)
+     - 373.6 (code 5)
+     - 11.0 (code 5)
+     - 116.9 (code 5)
      - 16.3 (code 4)
      - model
    * - Q valid before the next rising edge
@@ -273,71 +277,71 @@ to periphery-fs_hot (see Runs), single runs on commit 694389e.
      - 119.1
      - 4.1
      - 37.4
-     - 6.2
+     - 6.1
      - periphery
    * - CLK to SAE at code 5 (clk_sae_ns)
-     - 28.3
-     - 320.9
+     - 28.5
+     - 323.7
      - 8.5
-     - 100.4
+     - 100.9
      - 13.7
      - periphery
    * - CLK to SAE, latest read of the march at the chosen code
-     - 29.4 (code 5)
-     - 322.1 (code 5)
-     - 8.7 (code 4)
-     - 101.0 (code 5)
-     - 13.1 (code 4)
+     - 29.6 (code 5)
+     - 324.1 (code 5)
+     - 9.6 (code 5)
+     - 102.3 (code 5)
+     - 13.2 (code 4)
      - march
    * - Read, CLK to SAE low (read_recovery_ns)
-     - 43.9
-     - 460.8
+     - 44.1
+     - 463.7
      - 14.3
-     - 146.4
+     - 147.0
      - 22.5
      - periphery
    * - Read, CLK to the next row select settled (read_cycle_ns)
      - 215.2
-     - 465.5
+     - 468.2
      - 209.9
      - 231.9
-     - 212.4
+     - 212.5
      - periphery
    * - Write, CLK to WWL (clk_wwl_ns)
      - 14.1
      - 137.8
      - 5.3
-     - 42.1
+     - 42.0
      - 8.1
      - periphery
    * - Write, CLK to WE low (clk_we_low_ns)
      - 37.2
-     - 351.6
+     - 351.7
      - 14.0
      - 109.2
      - 21.4
      - periphery
    * - Write, CLK to the next row select and data settled (write_cycle_ns)
-     - 215.4
-     - 398.0
+     - 215.3
+     - 407.6
      - 210.0
-     - 231.8
-     - 212.5
+     - 232.1
+     - 212.6
      - periphery
    * - Reset, RSTN falling to every enable and wordline low (reset_ns)
      - 24.3
-     - 83.4
-     - 4.6
-     - 49.9
+     - 83.5
+     - 4.5
+     - 49.6
      - 11.0
      - periphery
 
-The run column names the source: periphery is the periphery testbench above, march the march of the CI 66baa08
+The run column names the source: periphery is the periphery testbench above, march the march of the CI 8b0040d
 (whole macro, at the code that the search chose on each corner), access the access bench of the same CI run
 (whole macro at tt), and model the transistor deck of the model bench in the same CI run. That deck holds the
 control, the decoder, the replica and two columns as transistors, with the loads of the other fourteen columns
 on SAE, PCHB, RWL and Q (document "Macro model and control logic", section Model bench). At tt it gives CLK to Q
-within 0.2 ns of the whole macro.
+within 0.3 ns of the whole macro.
 
 The setup time that the macro testbenches apply is 295 ns, since their inputs change 5 ns after CLK falls. The
 latches and the decoder need much less. Where the previous cycle ends before CLK falls (at tt, ff_hot, sf_cold
@@ -345,8 +349,10 @@ and fs_hot, where read_recovery_ns and clk_we_low_ns are under 200 ns), the latc
 delay shown is read_cycle_ns or write_cycle_ns, whichever is later, less the 200 ns of the high phase. At
 ss_cold the latches open only at the end of the cycle, and the figure is the time from the address latches
 opening to the next row select settled (80 to 94 ns), taken from a copy of the periphery deck that saved the
-internal nodes, on the schematic control and decoder of commit 7bd2ec4, which have not changed since (failure
-note "Periphery too slow for a 2 MHz cycle at ss_cold"). An input that changes after the latch and decoder
+internal nodes, on the schematic control and decoder of commit 7bd2ec4 (failure note "Periphery too slow for a
+2 MHz cycle at ss_cold"). The address latches and the decoder have not changed since. The clocked devices of
+the data latches were narrowed later, which moved write_cycle_ns at ss_cold from 398.0 to 407.6 ns, so the
+data may need about 10 ns more than that figure there. An input that changes after the latch and decoder
 delay before the rising edge has not been run on the whole macro.
 
 The hold times are those at which every macro testbench changes its inputs after each rising edge. The
@@ -358,9 +364,11 @@ plays no part in a read or a write, but the input latches open only while CLK is
 must settle before the next rising edge. On transistors every testbench runs with a 200 ns high phase (40 %).
 The logic bench runs high phases of 200 to 300 ns on the model with the control RTL.
 
-At ss_cold Q settles 446 ns after CLK rises at code 5, 54 ns before the next rising edge, because the capture
-flop and the Q driver take about 120 ns there. At every corner the march samples Q 2 ns before the next rising
-edge, and the read of the march returned every written word.
+At ss_cold Q settles 373.6 ns after CLK rises at code 5 on a nominal die, and the capture flop and the Q driver
+take 44.4 ns of it after SAE (sae_q of the model bench, CI 8b0040d). On four mismatch samples at ss_cold, each
+trimmed on its own, the latest of all output edges came 417.2 ns after CLK, 83 ns before the next rising edge,
+and every word read right (mismatch_read, CI 8b0040d). At every corner the march samples Q 2 ns before the next
+rising edge, and the read of the march returned every written word.
 
 Supply current
 --------------
@@ -375,17 +383,18 @@ Supply current
      - Limit
      - Run
    * - Average supply current
-     - tt, write and read alternating at 2 MHz, checkerboard and its inverse, code 5
-     - 1.976 uA (494 fJ a cycle)
+     - tt, write and read alternating at 2 MHz, code 5, the array starting from the checkerboard and each of the
+       16 rows written with its inverse and read, so every written bit and every output flips
+     - 1.983 uA (496 fJ a cycle)
      - 2 uA
-     - CI 66baa08
+     - CI 8b0040d
    * - Standby current
      - ff_hot, clock stopped low, wordlines low, bitlines precharged, array holding a checkerboard
-     - 1.062 uA
+     - 1.056 uA
      - 2 uA
-     - CI 66baa08
+     - CI 8b0040d
 
-Both come from the whole macro, at the code that the trim search chose on the die (5 at tt, 4 at ff_hot). The idle current of the control and the row decoder alone,
+Both come from the whole macro, at the code that the trim search chose on the die (5 at tt and at ff_hot). The idle current of the control and the row decoder alone,
 with the clock stopped low after a read, is a part of the standby current:
 
 .. list-table:: Idle current of the control and row decoder (nA), periphery testbench
@@ -398,11 +407,11 @@ with the clock stopped low after a read, is a part of the standby current:
      - sf_cold
      - fs_hot
    * - flusram_ctrl (ctrl_idle_na)
-     - 4.3
-     - 0.87
-     - 154.6
+     - 4.2
+     - 0.82
+     - 152.5
      - 1.4
-     - 57.2
+     - 56.2
    * - flusram_rowdec (rowdec_idle_na)
      - 2.6
      - 0.16
@@ -431,49 +440,50 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      - Run
    * - read_margin, nominal die
      - 221.7
-     - 200.0
-     - 242.1
-     - 224.5
+     - 200.1
+     - 243.5
+     - 224.4
      - 203.7
-     - CI 66baa08
+     - CI 8b0040d
    * - trim code of the nominal die
      - 5
      - 5
-     - 4
+     - 5
      - 5
      - 4
-     - CI 66baa08
+     - CI 8b0040d
    * - column_read_margin, column configuration
      - 221.7
-     - 200.0
-     - 242.1
-     - 224.5
+     - 200.1
+     - 243.5
+     - 224.4
      - 203.7
-     - CI 66baa08
-   * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.2)
+     - CI 8b0040d
+   * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.1)
      - 221.7
      -
      -
      -
      -
-     - column-tt
+     - CI 8b0040d
    * - read_margin_weak, stand-in for the weakest of 256 cells, code 5
      -
-     - 199.1
+     - 199.3
      -
-     - 224.5
+     - 224.4
      -
-     - CI 66baa08
+     - CI 8b0040d
    * - read_margin_mismatch, least of 20 mismatch samples, each trimmed on its own
-     - 205.9
+     - 202.3
      -
      -
-     - 205.6
+     - 207.9
      -
-     - CI 66baa08
+     - CI 8b0040d
 
-Every mismatch sample chose code 5. At sf_cold the weak stand-in reads its stored 1 with 239.3 mV, and the
-stored 0 (224.5 mV) sets the margin, as on the nominal die.
+At tt 15 of the 20 mismatch samples chose code 5 and 5 chose code 4, and at sf_cold every sample chose code 5.
+At sf_cold the weak stand-in reads its stored 1 with 239.7 mV, and the stored 0 (224.4 mV) sets the margin, as
+on the nominal die.
 
 .. list-table:: Write margin, cell schematic
    :header-rows: 1
@@ -485,9 +495,9 @@ stored 0 (224.5 mV) sets the margin, as on the nominal die.
      - Run
    * - write_margin
      - sf_cold, 100 mismatch samples, wordline and opposite bitline at the supply
-     - mean minus 3 sigma 82.4 mV, mean 184.5 mV, least sample 99.5 mV
+     - mean minus 3 sigma 82.4 mV, mean 133.5 mV, sigma 17.0 mV, least sample 99.5 mV
      - 30 mV
-     - CI 66baa08
+     - CI 8b0040d
 
 Each sample is also written in a transient with a 46.5 ns wordline pulse, the one that the write timer gives
 at sf_cold, and every sample flipped within it.
@@ -495,8 +505,8 @@ at sf_cold, and every sample flipped within it.
 .. figure:: column_read.png
    :alt: RBL of a stored 1 and of a stored 0, RWL and SAE against time, with the sense trip point
 
-   One read at tt on the extracted column and replica at code 5, from the column deck of run column-tt (the
-   column bench of the column configuration on commit 694389e). RWL is the deck's source through 1 kohm. The
+   One read at tt on the extracted column and replica at code 5, from the column deck of the column bench at
+   tt in the column configuration of the CI 8b0040d. RWL is the deck's source through 1 kohm. The
    trip point is the sense inverter's, from the same deck's DC sweep. Made by `make plots` (see Plots).
 
 Retention
@@ -505,7 +515,7 @@ Retention
 The specification's retention row is a stretch row: data held with no upset at 0.35 V from 0 to 70 C at every
 process corner. The retention bench starts the whole macro from its written state, lowers the supply to
 0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At every process corner, at 0 C and
-at 70 C, all 256 bits were held and both rows read back (ten runs of the CI 66baa08).
+at 70 C, all 256 bits were held and both rows read back (ten runs of the CI 8b0040d).
 
 Trim code
 ---------
@@ -532,127 +542,127 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 6
      - 7
    * - tt, CLK to Q, model
-     - 23.86
-     - 25.12
-     - 26.75
-     - 28.95
-     - 31.79
-     - 35.63
-     - 40.80
-     - 47.81
+     - 23.03
+     - 24.29
+     - 25.94
+     - 28.15
+     - 31.01
+     - 34.87
+     - 40.07
+     - 47.13
    * - tt, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 36.15
+     - 35.55
      -
-     - 47.84
+     - 47.09
    * - tt, RWLR to SAE, transistors
-     - 4.23
-     - 5.60
-     - 7.37
-     - 9.69
-     - 12.67
-     - 16.53
-     - 21.57
-     - 28.18
+     - 4.31
+     - 5.70
+     - 7.49
+     - 9.82
+     - 12.82
+     - 16.71
+     - 21.79
+     - 28.41
    * - ss_cold, CLK to Q, model
-     - 300.70
-     - 315.22
-     - 334.12
-     - 359.59
-     - 392.43
-     - 436.81
-     - 496.64
-     - 577.83
+     - 231.29
+     - 245.87
+     - 264.85
+     - 290.42
+     - 323.39
+     - 367.95
+     - 428.02
+     - 509.54
    * - ss_cold, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 445.96
+     - 373.57
      -
-     - 582.02
+     - 509.17
    * - ss_cold, RWLR to SAE, transistors
-     - 41.54
-     - 57.17
-     - 77.29
-     - 103.76
-     - 137.61
-     - 182.13
-     - 240.99
-     - 318.67
+     - 43.44
+     - 59.26
+     - 79.50
+     - 106.16
+     - 140.18
+     - 184.90
+     - 244.04
+     - 321.69
    * - ff_hot, CLK to Q, model
-     - 7.72
-     - 8.02
-     - 8.42
-     - 8.95
-     - 9.63
-     - 10.56
-     - 11.80
-     - 13.50
+     - 7.89
+     - 8.20
+     - 8.59
+     - 9.13
+     - 9.82
+     - 10.75
+     - 12.00
+     - 13.70
    * - ff_hot, CLK to Q, transistors
      -
      -
      -
      -
-     - 9.80
      -
+     - 10.95
      -
-     - 13.66
+     - 13.88
    * - sf_cold, CLK to Q, model
-     - 72.89
-     - 77.95
-     - 84.54
-     - 93.42
-     - 104.87
-     - 120.34
-     - 141.19
-     - 169.49
+     - 67.48
+     - 72.59
+     - 79.23
+     - 88.18
+     - 99.73
+     - 115.33
+     - 136.37
+     - 164.91
    * - sf_cold, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 122.05
+     - 116.94
      -
-     - 168.46
+     - 163.78
    * - fs_hot, CLK to Q, model
-     - 12.88
-     - 13.38
-     - 14.03
-     - 14.91
-     - 16.04
-     - 17.57
-     - 19.64
-     - 22.43
+     - 12.78
+     - 13.28
+     - 13.94
+     - 14.82
+     - 15.96
+     - 17.49
+     - 19.56
+     - 22.37
    * - fs_hot, CLK to Q, transistors
      -
      -
      -
      -
-     - 16.35
+     - 16.34
      -
      -
-     - 22.56
+     - 22.55
 
 The model rows are the SystemVerilog model's CLK to Q at half supply into 5 fF, with the parameters that the
 model bench fitted at each corner from its block simulations, and the transistor rows at the chosen code and
-code 7 come from the same bench's transistor deck (CI 66baa08; document "Macro model and control logic", section
-Model bench). The model lies within 2.1% of the transistors at every corner (model_agreement: 1.45, 2.05, 1.74,
-1.40 and 1.87% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
+code 7 come from the same bench's transistor deck (CI 8b0040d; document "Macro model and control logic", section
+Model bench). The model lies within 2.4% of the transistors at every corner (model_agreement: 1.92, 1.51, 1.87,
+1.37 and 2.36% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
 wrong at every corner, so code 0 has no access time on the transistors. The RWLR to SAE rows come from the
 replica bench of the same CI run, on the extracted column and replica.
 
 .. figure:: trim_codes.png
    :alt: RWLR to SAE against trim code at tt and ss_cold, log scale, with the 190 ns line of ss_cold
 
-   RWLR rising to SAE rising against trim code, extracted column and replica, replica bench runs replica-tt
-   and replica-ss_cold on commit 694389e. The dashed line is the longest RWLR to SAE that was seen to complete
+   RWLR rising to SAE rising against trim code, extracted column and replica, replica bench at tt and ss_cold
+   in the CI 8b0040d. The dashed line is the longest RWLR to SAE that was seen to complete
    back-to-back reads at ss_cold (190 ns). Made by `make plots` (see Plots).
 
 Special cases
@@ -661,14 +671,14 @@ Special cases
 Codes 6 and 7
 ~~~~~~~~~~~~~
 
-Codes 6 and 7 serve slower clocks only. At ss_cold their RWLR to SAE (241.0 and 318.6 ns) exceeds the 190 ns
+Codes 6 and 7 serve slower clocks only. At ss_cold their RWLR to SAE (244.0 and 321.7 ns) exceeds the 190 ns
 within which a read that follows a read completes at 2 MHz. At code 6, SAE falls 519.2 ns after CLK there, so
 the next read starts late, and after a few cycles a read is refused (failure note "Replica bitline not
 restored between reads at ss_cold"). The trim procedure never chooses either code. No clock period has been
-characterised for them. Code 7 takes 318.6 ns at ss_cold against the project's own limit of 250 ns
-(late_code_sense, missed and pending). The replica bench's column deck reads the word at code 7 at ss_cold,
-with Q settled about 120 ns after SAE (single run `signoff sim signoff/flusram.toml replica --corner ss_cold`
-on commit f91f136, whose replica bench records 130 ns past the wordline).
+characterised for them. Code 7 takes 321.7 ns at ss_cold against the project's own limit of 250 ns
+(late_code_sense, missed and pending). The replica bench's column deck reads the word at code 7 at ss_cold
+(CI 8b0040d), and the model bench's transistor deck gives CLK to Q at code 7 of 509.2 ns there, past the
+500 ns cycle.
 
 Rejected dies
 ~~~~~~~~~~~~~
@@ -688,7 +698,7 @@ mirrored in pairs and the precharge, sense stage, capture flop, Q driver and wri
 pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
 drawn yet, so the macro has no area of its own.
 
-.. list-table:: Drawn blocks, CI 66baa08
+.. list-table:: Drawn blocks, CI 8b0040d
    :header-rows: 1
 
    * - Block
@@ -697,15 +707,15 @@ drawn yet, so the macro has no area of its own.
      - Ports
      - Extracted wiring (fF)
    * - flusram_column (one of 16)
-     - 394.1
+     - 392.3
      - 167
      - 40
      - 105.8
    * - flusram_replica
      - 3290.2
-     - 129
+     - 131
      - 8
-     - 244.6
+     - 247.0
 
 .. figure:: column_layout.png
    :alt: layout of one column, turned on its side with the foot at the left
@@ -725,13 +735,13 @@ doc/column_read.png and doc/trim_codes.png are generated files. They were made b
 
 ::
 
-   make plots PLOT_REPLICA_TT=/tmp/run-datasheet/replica-tt/spec/replica/tt \
-       PLOT_REPLICA_SS_COLD=/tmp/run-datasheet/replica-ss_cold/spec/replica/ss_cold \
-       PLOT_COLUMN_TT=/tmp/run-datasheet/column-tt/spec/column/tt
+   make plots PLOT_REPLICA_TT=../clean-ci/build/signoff/flusram/spec/replica/tt \
+       PLOT_REPLICA_SS_COLD=../clean-ci/build/signoff/flusram/spec/replica/ss_cold \
+       PLOT_COLUMN_TT=../clean-ci/build/signoff/flusram_column/spec/column/tt
 
-from the logs and the column deck's record of the runs below. Without these settings `make plots` reads the
-folders that `signoff run` leaves under build/signoff/. gnuplot (gnuplot-nox) draws them, and it is not used
-in CI.
+from the logs and the column deck's record of the CI 8b0040d, whose clone lay beside the project. Without these
+settings `make plots` reads the folders that `signoff run` leaves under build/signoff/. gnuplot (gnuplot-nox)
+draws them, and it is not used in CI.
 
 Runs
 ----
@@ -743,19 +753,13 @@ Runs
    * - Run
      - Command
      - Netlist
-   * - CI 66baa08
-     - `.ci/run` on a clean clone of commit 66baa08
+   * - CI 8b0040d
+     - `.ci/run` on a clean clone of commit 8b0040d
      - schematic control, decoder and cell, extracted column and replica; write_margin on the cell schematic
    * - periphery-C
-     - `signoff sim signoff/flusram.toml periphery --corner C -j 1` on commit 694389e, for C = tt, ss_cold,
-       ff_hot, sf_cold, fs_hot
+     - `signoff sim signoff/flusram.toml periphery -j 3` on commit 4ce1dc9, which runs C = tt, ss_cold,
+       ff_hot, sf_cold and fs_hot
      - schematic control, decoder and two cells, extracted replica, estimated loads of 16 columns
-   * - replica-tt, replica-ss_cold
-     - `signoff sim signoff/flusram.toml replica --corner C -j 1` on commit 694389e
-     - extracted column and replica
-   * - column-tt
-     - `signoff sim signoff/flusram_column.toml column --corner tt -j 1` on commit 694389e
-     - extracted column and replica
    * - single runs
      - `signoff sim signoff/flusram.toml BENCH --corner C` on the commit named
      - as the CI run

@@ -170,23 +170,23 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - fs_hot
      - sf_cold
    * - clock_wordline (ns)
-     - 11.03
-     - 115.22
+     - 11.02
+     - 115.15
      - 4.10
-     - 6.07
-     - 36.93
+     - 6.06
+     - 36.88
    * - row_rise (ns)
-     - 4.24
-     - 85.80
+     - 4.23
+     - 85.76
      - 0.96
-     - 1.77
-     - 22.92
+     - 1.76
+     - 22.87
    * - row_fall (ns)
      - 3.48
-     - 52.65
+     - 52.67
      - 0.90
      - 1.53
-     - 16.23
+     - 16.25
    * - trim capacitors, sum (fF)
      - 1715.6
      - 1885.6
@@ -197,64 +197,64 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 223.2
      - 201.3
      - 245.3
-     - 205.4
+     - 205.3
      - 243.8
    * - slope of RWLR to SAE (ns/fF)
-     - 0.01396
-     - 0.14695
-     - 0.00374
-     - 0.00618
-     - 0.05124
+     - 0.01405
+     - 0.14756
+     - 0.00376
+     - 0.00621
+     - 0.05167
    * - i_replica (uA)
-     - 19.83
+     - 19.71
      - 1.69
-     - 81.49
-     - 55.76
-     - 4.02
+     - 81.04
+     - 55.52
+     - 3.99
    * - sae_path (ns)
-     - 5.44
-     - 69.54
-     - 1.53
-     - 2.88
-     - 15.80
+     - 5.56
+     - 71.73
+     - 1.56
+     - 2.94
+     - 16.13
    * - sae_q (ns)
-     - 7.39
-     - 115.99
-     - 2.09
-     - 3.93
-     - 20.17
+     - 6.46
+     - 44.41
+     - 2.23
+     - 3.77
+     - 14.48
    * - release_sae (ns)
-     - 4.49
-     - 23.80
-     - 1.89
-     - 2.82
-     - 8.93
+     - 4.50
+     - 23.91
+     - 1.87
+     - 2.83
+     - 9.00
    * - select (ns)
-     - 9.74
-     - 75.39
-     - 3.72
-     - 5.86
-     - 21.06
+     - 9.93
+     - 76.14
+     - 3.83
+     - 5.99
+     - 21.41
    * - timer (ns)
-     - 8.39
-     - 72.98
-     - 3.17
+     - 8.37
+     - 73.04
+     - 3.16
      - 5.16
-     - 18.01
+     - 17.96
    * - flip (ns)
      - 2.33
-     - 39.94
+     - 39.84
      - 0.56
      - 1.17
-     - 6.95
+     - 6.96
 
 The model holds defaults for tt and ss_cold, on which the logic bench runs. They are the figures that the model
-bench passed to Icarus in its runs at tt and ss_cold on commit cc17748, with the extracted column and replica
+bench passed to Icarus at tt and ss_cold in the CI run of commit 8b0040d, with the extracted column and replica
 and the control, decoder and cell as schematics (the runs named under Model bench). With them the model gives
 the tt and ss_cold rows of CLK to Q from the model under Model bench. Any other corner must get every
 parameter, the trim capacitors included, as plusargs.
 
-.. list-table:: Defaults, model bench on commit cc17748, extracted column and replica
+.. list-table:: Defaults, model bench in the CI run of commit 8b0040d, extracted column and replica
    :header-rows: 1
 
    * - Parameter
@@ -264,17 +264,17 @@ parameter, the trim capacitors included, as plusargs.
      - 0.50, 27
      - 0.45, 0
    * - clock_wordline (ns)
-     - 11.027
-     - 115.218
+     - 11.016
+     - 115.153
    * - row_rise, row_fall (ns)
-     - 4.244, 3.478
-     - 85.802, 52.653
+     - 4.227, 3.476
+     - 85.756, 52.670
    * - i_replica (uA)
-     - 19.829
-     - 1.69249
+     - 19.7072
+     - 1.68548
    * - v_trip (V)
-     - 0.223195
-     - 0.201293
+     - 0.22319
+     - 0.201288
    * - c_rblr (fF), mim_scale
      - 0, 1
      - 0, 1
@@ -282,26 +282,26 @@ parameter, the trim capacitors included, as plusargs.
      - 89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51
      - 98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42
    * - sae_path (ns)
-     - 5.4446
-     - 69.5413
+     - 5.5566
+     - 71.7319
    * - sae_q (ns)
-     - 7.390
-     - 115.988
+     - 6.457
+     - 44.409
    * - release_sae (ns)
-     - 4.488
-     - 23.796
+     - 4.502
+     - 23.914
    * - select (ns)
-     - 9.740
-     - 75.389
+     - 9.934
+     - 76.141
    * - timer (ns)
-     - 8.388
-     - 72.983
+     - 8.370
+     - 73.041
    * - flip (ns)
-     - 2.335
-     - 39.939
+     - 2.334
+     - 39.838
 
-The control's own delay from CLK or SAE to an enable is clock_wordline less row_rise, 6.78 ns at tt and
-29.42 ns at ss_cold.
+The control's own delay from CLK or SAE to an enable is clock_wordline less row_rise, 6.79 ns at tt and
+29.40 ns at ss_cold.
 
 Model bench
 -----------
@@ -328,8 +328,8 @@ sense stage's trip point. That code has no access time on the transistors, and o
 whose figure (tacc_error_pct) is the worst of the codes that read both values. The bench fails if the chosen
 code reads wrong.
 
-The figures below come from single runs, `signoff sim signoff/flusram.toml model --corner C`, on commit
-cc17748, with the extracted column and replica and the control, decoder and cell as schematics.
+The figures below come from the model bench in the CI run of commit 8b0040d, one run a corner, with the
+extracted column and replica and the control, decoder and cell as schematics.
 
 .. list-table:: CLK to Q from the model, parameters from the model bench (ns)
    :header-rows: 1
@@ -344,50 +344,50 @@ cc17748, with the extracted column and replica and the control, decoder and cell
      - 6
      - 7
    * - tt
-     - 23.86
-     - 25.12
-     - 26.75
-     - 28.95
-     - 31.79
-     - 35.63
-     - 40.80
-     - 47.81
+     - 23.03
+     - 24.29
+     - 25.94
+     - 28.15
+     - 31.01
+     - 34.87
+     - 40.07
+     - 47.13
    * - ss_cold
-     - 300.75
-     - 315.26
-     - 334.16
-     - 359.62
-     - 392.46
-     - 436.83
-     - 496.66
-     - 577.83
+     - 231.29
+     - 245.87
+     - 264.85
+     - 290.42
+     - 323.39
+     - 367.95
+     - 428.02
+     - 509.54
    * - ff_hot
-     - 7.72
-     - 8.02
-     - 8.41
-     - 8.95
-     - 9.63
-     - 10.56
-     - 11.80
-     - 13.50
+     - 7.89
+     - 8.20
+     - 8.59
+     - 9.13
+     - 9.82
+     - 10.75
+     - 12.00
+     - 13.70
    * - fs_hot
-     - 12.88
-     - 13.38
-     - 14.03
-     - 14.91
-     - 16.05
-     - 17.57
-     - 19.64
-     - 22.43
+     - 12.78
+     - 13.28
+     - 13.94
+     - 14.82
+     - 15.96
+     - 17.49
+     - 19.56
+     - 22.37
    * - sf_cold
-     - 72.89
-     - 77.96
-     - 84.55
-     - 93.42
-     - 104.88
-     - 120.35
-     - 141.21
-     - 169.52
+     - 67.48
+     - 72.59
+     - 79.23
+     - 88.18
+     - 99.73
+     - 115.33
+     - 136.37
+     - 164.91
 
 .. list-table:: Model against transistors, CLK to Q (ns, error in %)
    :header-rows: 1
@@ -399,79 +399,79 @@ cc17748, with the extracted column and replica and the control, decoder and cell
      - Error
    * - tt
      - 0
-     - 23.86
-     - stored 1 read wrong (Q falls at 21.98)
+     - 23.03
+     - stored 1 read wrong (Q falls at 20.43)
      - not compared
    * - tt
      - 5 (chosen)
-     - 35.63
-     - 36.20
-     - 1.58
+     - 34.87
+     - 35.55
+     - 1.92
    * - tt
      - 7
-     - 47.81
-     - 47.85
+     - 47.13
+     - 47.09
+     - 0.08
+   * - ss_cold
+     - 0
+     - 231.29
+     - stored 1 read wrong (Q falls at 213.71)
+     - not compared
+   * - ss_cold
+     - 5 (chosen)
+     - 367.95
+     - 373.57
+     - 1.51
+   * - ss_cold
+     - 7
+     - 509.54
+     - 509.17
      - 0.07
-   * - ss_cold
+   * - ff_hot
      - 0
-     - 300.75
-     - stored 1 read wrong (Q falls at 306.86)
+     - 7.89
+     - stored 1 read wrong (Q falls at 7.23)
      - not compared
-   * - ss_cold
+   * - ff_hot
      - 5 (chosen)
-     - 436.83
-     - 445.88
-     - 2.03
-   * - ss_cold
-     - 7
-     - 577.83
-     - 581.42
-     - 0.62
-   * - ff_hot
-     - 0
-     - 7.72
-     - stored 1 read wrong (Q falls at 7.16)
-     - not compared
-   * - ff_hot
-     - 4 (chosen)
-     - 9.63
-     - 9.82
-     - 1.93
+     - 10.75
+     - 10.95
+     - 1.87
    * - ff_hot
      - 7
-     - 13.50
-     - 13.67
-     - 1.28
+     - 13.70
+     - 13.89
+     - 1.32
    * - fs_hot
      - 0
-     - 12.88
-     - stored 1 read wrong (Q falls at 12.07)
+     - 12.78
+     - stored 1 read wrong (Q falls at 11.26)
      - not compared
    * - fs_hot
      - 4 (chosen)
-     - 16.05
+     - 15.96
      - 16.34
-     - 1.82
+     - 2.36
    * - fs_hot
      - 7
-     - 22.43
-     - 22.53
-     - 0.43
+     - 22.37
+     - 22.55
+     - 0.80
    * - sf_cold
      - 0
-     - 72.89
-     - stored 1 read wrong (Q falls at 63.40)
+     - 67.48
+     - stored 1 read wrong (Q falls at 61.50)
      - not compared
    * - sf_cold
      - 5 (chosen)
-     - 120.35
-     - 122.16
-     - 1.48
+     - 115.33
+     - 116.94
+     - 1.37
    * - sf_cold
      - 7
-     - 169.52
-     - 168.67
-     - 0.50
+     - 164.91
+     - 163.78
+     - 0.69
 
 .. list-table:: Terms, model / transistors (ns)
    :header-rows: 1
@@ -483,90 +483,90 @@ cc17748, with the extracted column and replica and the control, decoder and cell
      - SAE to Q (transistors rising and falling)
    * - tt
      - 0
-     - 11.03 / 11.01
-     - 5.45 / 4.84
-     - 7.39 / none and 6.12
+     - 11.02 / 11.03
+     - 5.56 / 4.95
+     - 6.46 / none and 4.46
    * - tt
      - 5
-     - 11.03 / 11.03
-     - 17.21 / 17.11
-     - 7.39 / 8.06 and 6.15
+     - 11.02 / 11.05
+     - 17.39 / 17.29
+     - 6.46 / 7.21 and 4.46
    * - tt
      - 7
-     - 11.03 / 11.04
-     - 29.39 / 28.75
-     - 7.39 / 8.07 and 6.16
+     - 11.02 / 11.06
+     - 29.65 / 28.81
+     - 6.46 / 7.22 and 4.47
    * - ss_cold
      - 0
-     - 115.22 / 115.17
-     - 69.54 / 65.93
-     - 115.99 / none and 125.76
+     - 115.15 / 115.34
+     - 71.73 / 67.75
+     - 44.41 / none and 30.62
    * - ss_cold
      - 5
-     - 115.22 / 115.43
-     - 205.63 / 204.65
-     - 115.99 / 121.01 and 125.80
+     - 115.15 / 115.60
+     - 208.39 / 207.52
+     - 44.41 / 50.45 and 30.63
    * - ss_cold
      - 7
-     - 115.22 / 115.43
-     - 346.63 / 340.14
-     - 115.99 / 121.04 and 125.85
+     - 115.15 / 115.62
+     - 349.98 / 342.99
+     - 44.41 / 50.56 and 30.79
    * - ff_hot
      - 0
-     - 4.10 / 4.10
-     - 1.53 / 1.54
-     - 2.09 / none and 1.51
+     - 4.10 / 4.11
+     - 1.56 / 1.57
+     - 2.23 / none and 1.55
    * - ff_hot
-     - 4
-     - 4.10 / 4.10
-     - 3.44 / 3.44
-     - 2.09 / 2.27 and 1.51
+     - 5
+     - 4.10 / 4.11
+     - 4.42 / 4.40
+     - 2.23 / 2.44 and 1.55
    * - ff_hot
      - 7
-     - 4.10 / 4.10
-     - 7.30 / 7.29
-     - 2.09 / 2.28 and 1.51
+     - 4.10 / 4.11
+     - 7.37 / 7.33
+     - 2.23 / 2.45 and 1.56
    * - fs_hot
      - 0
-     - 6.07 / 6.06
-     - 2.88 / 2.61
-     - 3.93 / none and 3.39
+     - 6.06 / 6.08
+     - 2.94 / 2.67
+     - 3.77 / none and 2.50
    * - fs_hot
      - 4
-     - 6.07 / 6.07
-     - 6.05 / 5.97
-     - 3.93 / 4.30 and 3.39
+     - 6.06 / 6.08
+     - 6.12 / 6.05
+     - 3.77 / 4.22 and 2.50
    * - fs_hot
      - 7
-     - 6.07 / 6.07
-     - 12.44 / 12.17
-     - 3.93 / 4.29 and 3.40
+     - 6.06 / 6.09
+     - 12.53 / 12.26
+     - 3.77 / 4.20 and 2.51
    * - sf_cold
      - 0
-     - 36.93 / 36.94
-     - 15.79 / 14.10
-     - 20.17 / none and 12.37
+     - 36.88 / 36.94
+     - 16.13 / 14.37
+     - 14.48 / none and 10.19
    * - sf_cold
      - 5
-     - 36.93 / 36.99
-     - 63.25 / 63.83
-     - 20.17 / 21.34 and 12.40
+     - 36.88 / 37.01
+     - 63.98 / 64.23
+     - 14.48 / 15.70 and 10.22
    * - sf_cold
      - 7
-     - 36.93 / 36.99
-     - 112.42 / 110.29
-     - 20.17 / 21.39 and 12.46
+     - 36.88 / 37.01
+     - 113.55 / 111.03
+     - 14.48 / 15.73 and 10.29
 
-CLK to RWLR agrees within 0.25 ns at every corner. RWLR to SAE follows the transistors within 1.3% at the chosen
-code, where its level is set, and within 2.3% at code 7. It runs long there (6.5 ns at ss_cold), because RWLR to
+CLK to RWLR agrees within 0.47 ns at every corner. RWLR to SAE follows the transistors within 1.2% at the chosen
+code, where its level is set, and within 3.0% at code 7. It runs long there (7.0 ns at ss_cold), because RWLR to
 SAE grows less than linearly with the trim capacitance and the line through the chosen code has the slope
 between codes 0 and 7. SAE to Q carries most of the remaining error. The column deck's output drives a kit
-inverter instead of 5 fF and only its rising edge moves, so its SAE to Q is 0.7 ns short of the rising edge on
-the transistors at tt and 5 ns short at ss_cold, where the falling edge is 4.8 ns later still. At ss_cold SAE
-to Q is 121 to 126 ns on the transistors, so Q of a read at code 5 comes 446 ns after CLK, 54 ns before the
-next edge.
+inverter instead of 5 fF and only its rising edge moves, so its SAE to Q is 0.8 ns short of the rising edge on
+the transistors at tt and 6.0 ns short at ss_cold. The falling edge on the transistors comes earlier than the
+rising edge, by 2.8 ns at tt and 20 ns at ss_cold, so the rising edge sets CLK to Q. At ss_cold SAE to Q is 31
+to 51 ns on the transistors, so Q of a read at code 5 comes 374 ns after CLK, 126 ns before the next edge.
 
-.. list-table:: CPU time of the model bench, one run a corner
+.. list-table:: CPU time of the model bench on commit cc17748, one run a corner
    :header-rows: 1
 
    * - Corner
@@ -589,10 +589,11 @@ and the three transistor reads 50 to 90 s. The five runs take 15.7 CPU-minutes, 
 budget allows this bench.
 
 The planted fault replica_trim_bit gives the decode gate of thermometer bit t6 the inputs of t5, in the
-schematic and the layout of the replica, so that the sixth trim capacitor is switched in from code 5 on. The
-replica bench at tt then gives the same RWLR to SAE at codes 5 and 6 (21.56 ns) and replica_step_min fails
-with a step of 1.00. The model bench on the same copy at tt moves every model figure up by 5.0 ns (35.63 to
-40.63 ns at code 5), and model_agreement rises from 1.58% to 10.5% (code 7), still within its limit.
+schematic and the layout of the replica, so that the sixth trim capacitor is switched in from code 5 on. In
+the CI run of commit 8b0040d the replica bench at tt then gives the same RWLR to SAE at codes 5 and 6
+(21.79 ns), and replica_step_min fails with a step of 1.00. On commit cc17748 the model bench on the same
+fault at tt moved every model figure up by 5.0 ns (35.63 to 40.63 ns at code 5), and model_agreement rose
+from 1.58% to 10.5% (code 7), still within its limit.
 
 Storage and timing of a cycle
 -----------------------------
@@ -615,8 +616,8 @@ Verilog and runs three simulations:
   data, clock high phases of 200 to 300 ns and RSTN pulses in about one cycle in a hundred.
 - The same traffic at ss_cold timing (seed 2, 1,000 random cycles), with inputs changed 200 ns after each
   rising edge, high phases of 220 to 300 ns so that they still change while CLK is high, and codes 0 to 5.
-  Codes 6 and 7 are left out because their SAE falls after the next rising edge there (516 and 597 ns after
-  CLK in the model). At code 5 SAE falls 456 ns after CLK, so reads follow reads as at tt.
+  Codes 6 and 7 are left out because their SAE falls after the next rising edge there (519 and 601 ns after
+  CLK in the model). At code 5 SAE falls 459 ns after CLK, so reads follow reads as at tt.
 - A reset test. Every pin is unknown at power-up, RSTN goes low 1 ns later, the clock is unknown for 400 ns
   and then runs for two periods, and RSTN rises in a low phase. The pins stay unknown wherever the operation
   allows it (A, WEN and D in deselected cycles, D in reads), and a second reset is applied with every other pin
@@ -657,9 +658,9 @@ the traffic.
      - 20
      - 0, and 0 of 54 outputs unknown
 
-The results come from `signoff sim signoff/flusram.toml logic --corner tt` on commit 9872d3b, with the model's
-defaults. The planted fault logic_data_latch opens the data latches without waiting for WE and gives 4,895
-failures on the same commit, all at ss_cold timing, where WE is still high after the falling edge.
+The results come from the logic bench in the CI run of commit 8b0040d, with the model's defaults. The planted
+fault logic_data_latch opens the data latches without waiting for WE and gives 4,903 failures in the same run,
+all at ss_cold timing, where WE is still high after the falling edge.
 
 Stock flow
 ----------

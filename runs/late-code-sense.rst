@@ -43,3 +43,7 @@ trim point (failure note "Slow die with low MIM capacitance rejected by the trim
 need code 6 as its guard, and be rejected. Code 5 is also the latest code that completes back-to-back reads at
 ss_cold. With steps of 1.3 and six usable codes the row can be met only by giving up either the steps or the
 ss die, so it stands unmet at 318.7 ns, and codes 6 and 7 serve slower clocks.
+
+Later, the replica's stacks were made to stop once the detector trips, which adds a small gate and 0.4 fF of
+wiring to det. The CI run of commit 8b0040d gives 43.4, 184.9, 244.0 and 321.7 ns at codes 0, 5, 6 and 7, and
+the analysis above still holds.
