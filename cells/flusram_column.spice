@@ -49,11 +49,11 @@ xmk_n2 M SAE mk_n VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u 
 xmk_n1 mk_n MB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xs_p1 s_p M VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ slave input, open while SAE is high; 2.3x the current of l=0.13u at ss_cold
 xs_p2 S SAEB s_p VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ no wider: s_p1 loads M, which sets the setup time, and every read swings these gates
-xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs_n2 S SAE s_n VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ l=0.25u NMOS pulls S down well ahead of the PMOS side
+xs_n1 s_n M VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as xs_n2
 * the slave's loop gate is a nand with RSTN, so reset holds SB high and the keeper clears S and Q
 xsi_p SB S VDD VDD sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ SB rises into the Q driver
-xsi_n SB S si_n VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xsi_n SB S si_n VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ two in series against one PMOS
 xsr_p SB RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ reset pull-up, off the data path
 xsr_n si_n RSTN VSS VSS sg13_lv_nmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ in series with si_n, so as wide
 xsk_p1 sk_p SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -64,7 +64,7 @@ xsk_n1 sk_n SB VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u
 * output driver
 * l=0.3u like the rest of the read path: a kit inverter slows 24x to ss_cold, this one about 6x
 xout_p Q SB VDD VDD sg13_lv_pmos w=0.8u l=0.3u ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 5 fF pin load and the output wire
-xout_n Q SB VSS VSS sg13_lv_nmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xout_n Q SB VSS VSS sg13_lv_nmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ half the PMOS, the NMOS being the stronger
 
 * write driver
 * WE low parks both lines at VDD: nothing floats, the cross-coupled pair carries no current, and the
