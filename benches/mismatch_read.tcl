@@ -49,9 +49,19 @@ set probes [list v(clk) v(xdut.sae) {*}[macro::outputs]]
 set control [list ".ic [join [macro::initial $memory $vdd]]" ".control" "save [join $probes]" \
     "tran [format %.4g $macro::step] [format %.4e $stop]" \
     "wrdata mismatch_read.dat [join $probes]" {*}[macro::sample_measures $operations] ".endc"]
+set text [macro::deck $header $netlist $operations $code $corner $vdd $control [list 0 $vdd $stop $vdd]]
+
+# gear, not trapezoidal: with trapezoidal steps the solver stopped at ss_cold on sample 4, 101 ns after CLK
+# fell in the last read, on the clock input; with gear that deck runs to its end
+set trapezoidal ".option method=trap "
+if {[string first $trapezoidal $text] < 0} {
+    puts stderr "the macro deck no longer sets trapezoidal integration as '$trapezoidal'"
+    exit 1
+}
+set text [string map [list $trapezoidal ".option method=gear "] $text]
 set deck [file join $dir mismatch_read.sp]
 set channel [open $deck w]
-puts $channel [macro::deck $header $netlist $operations $code $corner $vdd $control [list 0 $vdd $stop $vdd]]
+puts $channel $text
 close $channel
 
 if {[catch {spice::run $deck} log]} {
