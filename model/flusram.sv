@@ -108,33 +108,33 @@ module flusram #(
       clock_wordline = 11.016;
       row_rise = 4.227;
       row_fall = 3.476;
-      i_replica = 19.7072;
+      i_replica = 19.7054;
       v_trip = 0.22319;
       c_rblr = 0.0;
       mim_scale = 1.0;
       trim_cap = '{89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51};
-      sae_path = 5.5566;
-      sae_q = 6.457;
-      release_sae = 4.502;
+      sae_path = 5.5467;
+      sae_q = 6.459;
+      release_sae = 4.501;
       select = 9.934;
       timer = 8.370;
       flip = 2.334;
     end else if (name == "ss_cold") begin
       vdd = 0.45;
       temperature = 0.0;
-      clock_wordline = 115.153;
-      row_rise = 85.756;
+      clock_wordline = 115.211;
+      row_rise = 85.786;
       row_fall = 52.670;
-      i_replica = 1.68548;
+      i_replica = 1.68553;
       v_trip = 0.201288;
       c_rblr = 0.0;
       mim_scale = 1.0;
       trim_cap = '{98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42};
-      sae_path = 71.7319;
+      sae_path = 71.6520;
       sae_q = 44.409;
-      release_sae = 23.914;
+      release_sae = 23.905;
       select = 76.141;
-      timer = 73.041;
+      timer = 73.013;
       flip = 39.838;
     end
   endtask
