@@ -259,9 +259,9 @@ to periphery-fs_hot (see Runs), single runs on commit 4ce1dc9.
      -
      - access
    * - CLK to Q at half supply into 5 fF, chosen code, model bench's transistor deck
-     - 35.6 (code 5)
-     - 373.6 (code 5)
-     - 11.0 (code 5)
+     - 35.5 (code 5)
+     - 373.5 (code 5)
+     - 10.9 (code 5)
      - 116.9 (code 5)
      - 16.3 (code 4)
      - model
@@ -288,9 +288,9 @@ to periphery-fs_hot (see Runs), single runs on commit 4ce1dc9.
      - periphery
    * - CLK to SAE, latest read of the march at the chosen code
      - 29.6 (code 5)
-     - 324.1 (code 5)
+     - 324.0 (code 5)
      - 9.6 (code 5)
-     - 102.3 (code 5)
+     - 102.2 (code 5)
      - 13.2 (code 4)
      - march
    * - Read, CLK to SAE low (read_recovery_ns)
@@ -336,7 +336,7 @@ to periphery-fs_hot (see Runs), single runs on commit 4ce1dc9.
      - 11.0
      - periphery
 
-The run column names the source: periphery is the periphery testbench above, march the march of the CI 8b0040d
+The run column names the source: periphery is the periphery testbench above, march the march of the CI 0fe2dd7
 (whole macro, at the code that the search chose on each corner), access the access bench of the same CI run
 (whole macro at tt), and model the transistor deck of the model bench in the same CI run. That deck holds the
 control, the decoder, the replica and two columns as transistors, with the loads of the other fourteen columns
@@ -364,10 +364,10 @@ plays no part in a read or a write, but the input latches open only while CLK is
 must settle before the next rising edge. On transistors every testbench runs with a 200 ns high phase (40 %).
 The logic bench runs high phases of 200 to 300 ns on the model with the control RTL.
 
-At ss_cold Q settles 373.6 ns after CLK rises at code 5 on a nominal die, and the capture flop and the Q driver
-take 44.4 ns of it after SAE (sae_q of the model bench, CI 8b0040d). On four mismatch samples at ss_cold, each
-trimmed on its own, the latest of all output edges came 417.2 ns after CLK, 83 ns before the next rising edge,
-and every word read right (mismatch_read, CI 8b0040d). At every corner the march samples Q 2 ns before the next
+At ss_cold Q settles 373.5 ns after CLK rises at code 5 on a nominal die, and the capture flop and the Q driver
+take 44.4 ns of it after SAE (sae_q of the model bench, CI 0fe2dd7). On four mismatch samples at ss_cold, each
+trimmed on its own, the latest of all output edges came 405.2 ns after CLK, 95 ns before the next rising edge,
+and every word read right (mismatch_read, CI 0fe2dd7). At every corner the march samples Q 2 ns before the next
 rising edge, and the read of the march returned every written word.
 
 Supply current
@@ -387,12 +387,12 @@ Supply current
        16 rows written with its inverse and read, so every written bit and every output flips
      - 1.983 uA (496 fJ a cycle)
      - 2 uA
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - Standby current
      - ff_hot, clock stopped low, wordlines low, bitlines precharged, array holding a checkerboard
      - 1.056 uA
      - 2 uA
-     - CI 8b0040d
+     - CI 0fe2dd7
 
 Both come from the whole macro, at the code that the trim search chose on the die (5 at tt and at ff_hot). The idle current of the control and the row decoder alone,
 with the clock stopped low after a read, is a part of the standby current:
@@ -440,46 +440,46 @@ specification asks for at least 60 mV at every corner. The write margin is untri
      - Run
    * - read_margin, nominal die
      - 221.7
-     - 200.1
+     - 200.0
      - 243.5
      - 224.4
      - 203.7
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - trim code of the nominal die
      - 5
      - 5
      - 5
      - 5
      - 4
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - column_read_margin, column configuration
      - 221.7
-     - 200.1
+     - 200.0
      - 243.5
      - 224.4
      - 203.7
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - column_read_margin, code 5 (stored 1 / stored 0: 221.7 / 295.1)
      - 221.7
      -
      -
      -
      -
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - read_margin_weak, stand-in for the weakest of 256 cells, code 5
      -
      - 199.3
      -
      - 224.4
      -
-     - CI 8b0040d
+     - CI 0fe2dd7
    * - read_margin_mismatch, least of 20 mismatch samples, each trimmed on its own
      - 202.3
      -
      -
      - 207.9
      -
-     - CI 8b0040d
+     - CI 0fe2dd7
 
 At tt 15 of the 20 mismatch samples chose code 5 and 5 chose code 4, and at sf_cold every sample chose code 5.
 At sf_cold the weak stand-in reads its stored 1 with 239.7 mV, and the stored 0 (224.4 mV) sets the margin, as
@@ -497,7 +497,7 @@ on the nominal die.
      - sf_cold, 100 mismatch samples, wordline and opposite bitline at the supply
      - mean minus 3 sigma 82.4 mV, mean 133.5 mV, sigma 17.0 mV, least sample 99.5 mV
      - 30 mV
-     - CI 8b0040d
+     - CI 0fe2dd7
 
 Each sample is also written in a transient with a 46.5 ns wordline pulse, the one that the write timer gives
 at sf_cold, and every sample flipped within it.
@@ -506,7 +506,7 @@ at sf_cold, and every sample flipped within it.
    :alt: RBL of a stored 1 and of a stored 0, RWL and SAE against time, with the sense trip point
 
    One read at tt on the extracted column and replica at code 5, from the column deck of the column bench at
-   tt in the column configuration of the CI 8b0040d. RWL is the deck's source through 1 kohm. The
+   tt in the column configuration of the CI 0fe2dd7. RWL is the deck's source through 1 kohm. The
    trip point is the sense inverter's, from the same deck's DC sweep. Made by `make plots` (see Plots).
 
 Retention
@@ -515,7 +515,7 @@ Retention
 The specification's retention row is a stretch row: data held with no upset at 0.35 V from 0 to 70 C at every
 process corner. The retention bench starts the whole macro from its written state, lowers the supply to
 0.35 V in 200 ns, holds it for 2 us, raises it again and reads two rows. At every process corner, at 0 C and
-at 70 C, all 256 bits were held and both rows read back (ten runs of the CI 8b0040d).
+at 70 C, all 256 bits were held and both rows read back (ten runs of the CI 0fe2dd7).
 
 Trim code
 ---------
@@ -542,65 +542,65 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      - 6
      - 7
    * - tt, CLK to Q, model
-     - 23.03
+     - 23.02
      - 24.29
-     - 25.94
+     - 25.93
      - 28.15
-     - 31.01
-     - 34.87
-     - 40.07
-     - 47.13
+     - 31.00
+     - 34.86
+     - 40.06
+     - 47.12
    * - tt, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 35.55
+     - 35.54
      -
-     - 47.09
+     - 47.10
    * - tt, RWLR to SAE, transistors
      - 4.31
      - 5.70
      - 7.49
      - 9.82
-     - 12.82
-     - 16.71
+     - 12.81
+     - 16.70
      - 21.79
      - 28.41
    * - ss_cold, CLK to Q, model
-     - 231.29
-     - 245.87
-     - 264.85
-     - 290.42
-     - 323.39
-     - 367.95
-     - 428.02
-     - 509.54
+     - 231.27
+     - 245.85
+     - 264.83
+     - 290.39
+     - 323.37
+     - 367.92
+     - 428.00
+     - 509.51
    * - ss_cold, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 373.57
+     - 373.47
      -
      - 509.17
    * - ss_cold, RWLR to SAE, transistors
-     - 43.44
-     - 59.26
-     - 79.50
-     - 106.16
-     - 140.18
-     - 184.90
-     - 244.04
+     - 43.45
+     - 59.27
+     - 79.51
+     - 106.14
+     - 140.07
+     - 184.82
+     - 243.96
      - 321.69
    * - ff_hot, CLK to Q, model
      - 7.89
      - 8.20
      - 8.59
      - 9.13
-     - 9.82
+     - 9.81
      - 10.75
      - 12.00
      - 13.70
@@ -612,31 +612,31 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
      -
      - 10.95
      -
-     - 13.88
+     - 13.89
    * - sf_cold, CLK to Q, model
-     - 67.48
-     - 72.59
-     - 79.23
-     - 88.18
-     - 99.73
-     - 115.33
-     - 136.37
-     - 164.91
+     - 67.44
+     - 72.55
+     - 79.19
+     - 88.15
+     - 99.70
+     - 115.30
+     - 136.34
+     - 164.89
    * - sf_cold, CLK to Q, transistors
      -
      -
      -
      -
      -
-     - 116.94
+     - 116.90
      -
-     - 163.78
+     - 163.79
    * - fs_hot, CLK to Q, model
-     - 12.78
+     - 12.77
      - 13.28
-     - 13.94
-     - 14.82
-     - 15.96
+     - 13.93
+     - 14.81
+     - 15.95
      - 17.49
      - 19.56
      - 22.37
@@ -652,9 +652,9 @@ chose code 5. None was rejected (the trim population record, commit 73638ec, ext
 
 The model rows are the SystemVerilog model's CLK to Q at half supply into 5 fF, with the parameters that the
 model bench fitted at each corner from its block simulations, and the transistor rows at the chosen code and
-code 7 come from the same bench's transistor deck (CI 8b0040d; document "Macro model and control logic", section
-Model bench). The model lies within 2.4% of the transistors at every corner (model_agreement: 1.92, 1.51, 1.87,
-1.37 and 2.36% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
+code 7 come from the same bench's transistor deck (CI 0fe2dd7; document "Macro model and control logic", section
+Model bench). The model lies within 2.4% of the transistors at every corner (model_agreement: 1.92, 1.48, 1.86,
+1.37 and 2.40% at tt, ss_cold, ff_hot, sf_cold and fs_hot). At code 0 the nominal column reads its stored 1
 wrong at every corner, so code 0 has no access time on the transistors. The RWLR to SAE rows come from the
 replica bench of the same CI run, on the extracted column and replica.
 
@@ -662,7 +662,7 @@ replica bench of the same CI run, on the extracted column and replica.
    :alt: RWLR to SAE against trim code at tt and ss_cold, log scale, with the 190 ns line of ss_cold
 
    RWLR rising to SAE rising against trim code, extracted column and replica, replica bench at tt and ss_cold
-   in the CI 8b0040d. The dashed line is the longest RWLR to SAE that was seen to complete
+   in the CI 0fe2dd7. The dashed line is the longest RWLR to SAE that was seen to complete
    back-to-back reads at ss_cold (190 ns). Made by `make plots` (see Plots).
 
 Special cases
@@ -677,7 +677,7 @@ the next read starts late, and after a few cycles a read is refused (failure not
 restored between reads at ss_cold"). The trim procedure never chooses either code. No clock period has been
 characterised for them. Code 7 takes 321.7 ns at ss_cold against the project's own limit of 250 ns
 (late_code_sense, missed and pending). The replica bench's column deck reads the word at code 7 at ss_cold
-(CI 8b0040d), and the model bench's transistor deck gives CLK to Q at code 7 of 509.2 ns there, past the
+(CI 0fe2dd7), and the model bench's transistor deck gives CLK to Q at code 7 of 509.2 ns there, past the
 500 ns cycle.
 
 Rejected dies
@@ -698,7 +698,7 @@ mirrored in pairs and the precharge, sense stage, capture flop, Q driver and wri
 pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
 drawn yet, so the macro has no area of its own.
 
-.. list-table:: Drawn blocks, CI 8b0040d
+.. list-table:: Drawn blocks, CI 0fe2dd7
    :header-rows: 1
 
    * - Block
@@ -715,7 +715,7 @@ drawn yet, so the macro has no area of its own.
      - 3290.2
      - 131
      - 8
-     - 247.0
+     - 246.5
 
 .. figure:: column_layout.png
    :alt: layout of one column, turned on its side with the foot at the left
@@ -735,11 +735,11 @@ doc/column_read.png and doc/trim_codes.png are generated files. They were made b
 
 ::
 
-   make plots PLOT_REPLICA_TT=../clean-ci/build/signoff/flusram/spec/replica/tt \
-       PLOT_REPLICA_SS_COLD=../clean-ci/build/signoff/flusram/spec/replica/ss_cold \
-       PLOT_COLUMN_TT=../clean-ci/build/signoff/flusram_column/spec/column/tt
+   make plots PLOT_REPLICA_TT=../clean-ci2/build/signoff/flusram/spec/replica/tt \
+       PLOT_REPLICA_SS_COLD=../clean-ci2/build/signoff/flusram/spec/replica/ss_cold \
+       PLOT_COLUMN_TT=../clean-ci2/build/signoff/flusram_column/spec/column/tt
 
-from the logs and the column deck's record of the CI 8b0040d, whose clone lay beside the project. Without these
+from the logs and the column deck's record of the CI 0fe2dd7, whose clone lay beside the project. Without these
 settings `make plots` reads the folders that `signoff run` leaves under build/signoff/. gnuplot (gnuplot-nox)
 draws them, and it is not used in CI.
 
@@ -753,8 +753,8 @@ Runs
    * - Run
      - Command
      - Netlist
-   * - CI 8b0040d
-     - `.ci/run` on a clean clone of commit 8b0040d
+   * - CI 0fe2dd7
+     - `.ci/run` on a clean clone of commit 0fe2dd7
      - schematic control, decoder and cell, extracted column and replica; write_margin on the cell schematic
    * - periphery-C
      - `signoff sim signoff/flusram.toml periphery -j 3` on commit 4ce1dc9, which runs C = tt, ss_cold,

@@ -171,13 +171,13 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - sf_cold
    * - clock_wordline (ns)
      - 11.02
-     - 115.15
+     - 115.21
      - 4.10
      - 6.06
      - 36.88
    * - row_rise (ns)
      - 4.23
-     - 85.76
+     - 85.79
      - 0.96
      - 1.76
      - 22.87
@@ -204,19 +204,19 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 0.14756
      - 0.00376
      - 0.00621
-     - 0.05167
+     - 0.05168
    * - i_replica (uA)
      - 19.71
      - 1.69
-     - 81.04
-     - 55.52
+     - 81.05
+     - 55.49
      - 3.99
    * - sae_path (ns)
-     - 5.56
-     - 71.73
+     - 5.55
+     - 71.65
      - 1.56
-     - 2.94
-     - 16.13
+     - 2.93
+     - 16.08
    * - sae_q (ns)
      - 6.46
      - 44.41
@@ -228,7 +228,7 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 23.91
      - 1.87
      - 2.83
-     - 9.00
+     - 8.99
    * - select (ns)
      - 9.93
      - 76.14
@@ -237,7 +237,7 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 21.41
    * - timer (ns)
      - 8.37
-     - 73.04
+     - 73.01
      - 3.16
      - 5.16
      - 17.96
@@ -249,12 +249,12 @@ why c_rblr is 0 and its time sits in sae_path. The figures below come from the r
      - 6.96
 
 The model holds defaults for tt and ss_cold, on which the logic bench runs. They are the figures that the model
-bench passed to Icarus at tt and ss_cold in the CI run of commit 8b0040d, with the extracted column and replica
+bench passed to Icarus at tt and ss_cold in the CI run of commit 0fe2dd7, with the extracted column and replica
 and the control, decoder and cell as schematics (the runs named under Model bench). With them the model gives
 the tt and ss_cold rows of CLK to Q from the model under Model bench. Any other corner must get every
 parameter, the trim capacitors included, as plusargs.
 
-.. list-table:: Defaults, model bench in the CI run of commit 8b0040d, extracted column and replica
+.. list-table:: Defaults, model bench in the CI run of commit 0fe2dd7, extracted column and replica
    :header-rows: 1
 
    * - Parameter
@@ -265,13 +265,13 @@ parameter, the trim capacitors included, as plusargs.
      - 0.45, 0
    * - clock_wordline (ns)
      - 11.016
-     - 115.153
+     - 115.211
    * - row_rise, row_fall (ns)
      - 4.227, 3.476
-     - 85.756, 52.670
+     - 85.786, 52.670
    * - i_replica (uA)
-     - 19.7072
-     - 1.68548
+     - 19.7054
+     - 1.68553
    * - v_trip (V)
      - 0.22319
      - 0.201288
@@ -282,26 +282,26 @@ parameter, the trim capacitors included, as plusargs.
      - 89.93, 117.04, 157.69, 203.35, 274.72, 370.36, 502.51
      - 98.80, 128.59, 173.28, 223.47, 301.95, 407.11, 552.42
    * - sae_path (ns)
-     - 5.5566
-     - 71.7319
+     - 5.5467
+     - 71.6520
    * - sae_q (ns)
-     - 6.457
+     - 6.459
      - 44.409
    * - release_sae (ns)
-     - 4.502
-     - 23.914
+     - 4.501
+     - 23.905
    * - select (ns)
      - 9.934
      - 76.141
    * - timer (ns)
      - 8.370
-     - 73.041
+     - 73.013
    * - flip (ns)
      - 2.334
      - 39.838
 
 The control's own delay from CLK or SAE to an enable is clock_wordline less row_rise, 6.79 ns at tt and
-29.40 ns at ss_cold.
+29.43 ns at ss_cold.
 
 Model bench
 -----------
@@ -328,7 +328,7 @@ sense stage's trip point. That code has no access time on the transistors, and o
 whose figure (tacc_error_pct) is the worst of the codes that read both values. The bench fails if the chosen
 code reads wrong.
 
-The figures below come from the model bench in the CI run of commit 8b0040d, one run a corner, with the
+The figures below come from the model bench in the CI run of commit 0fe2dd7, one run a corner, with the
 extracted column and replica and the control, decoder and cell as schematics.
 
 .. list-table:: CLK to Q from the model, parameters from the model bench (ns)
@@ -344,50 +344,50 @@ extracted column and replica and the control, decoder and cell as schematics.
      - 6
      - 7
    * - tt
-     - 23.03
+     - 23.02
      - 24.29
-     - 25.94
+     - 25.93
      - 28.15
-     - 31.01
-     - 34.87
-     - 40.07
-     - 47.13
+     - 31.00
+     - 34.86
+     - 40.06
+     - 47.12
    * - ss_cold
-     - 231.29
-     - 245.87
-     - 264.85
-     - 290.42
-     - 323.39
-     - 367.95
-     - 428.02
-     - 509.54
+     - 231.27
+     - 245.85
+     - 264.83
+     - 290.39
+     - 323.37
+     - 367.92
+     - 428.00
+     - 509.51
    * - ff_hot
      - 7.89
      - 8.20
      - 8.59
      - 9.13
-     - 9.82
+     - 9.81
      - 10.75
      - 12.00
      - 13.70
    * - fs_hot
-     - 12.78
+     - 12.77
      - 13.28
-     - 13.94
-     - 14.82
-     - 15.96
+     - 13.93
+     - 14.81
+     - 15.95
      - 17.49
      - 19.56
      - 22.37
    * - sf_cold
-     - 67.48
-     - 72.59
-     - 79.23
-     - 88.18
-     - 99.73
-     - 115.33
-     - 136.37
-     - 164.91
+     - 67.44
+     - 72.55
+     - 79.19
+     - 88.15
+     - 99.70
+     - 115.30
+     - 136.34
+     - 164.89
 
 .. list-table:: Model against transistors, CLK to Q (ns, error in %)
    :header-rows: 1
@@ -399,32 +399,32 @@ extracted column and replica and the control, decoder and cell as schematics.
      - Error
    * - tt
      - 0
-     - 23.03
+     - 23.02
      - stored 1 read wrong (Q falls at 20.43)
      - not compared
    * - tt
      - 5 (chosen)
-     - 34.87
-     - 35.55
+     - 34.86
+     - 35.54
      - 1.92
    * - tt
      - 7
-     - 47.13
-     - 47.09
-     - 0.08
+     - 47.12
+     - 47.10
+     - 0.06
    * - ss_cold
      - 0
-     - 231.29
-     - stored 1 read wrong (Q falls at 213.71)
+     - 231.27
+     - stored 1 read wrong (Q falls at 213.83)
      - not compared
    * - ss_cold
      - 5 (chosen)
-     - 367.95
-     - 373.57
-     - 1.51
+     - 367.92
+     - 373.47
+     - 1.48
    * - ss_cold
      - 7
-     - 509.54
+     - 509.51
      - 509.17
      - 0.07
    * - ff_hot
@@ -436,22 +436,22 @@ extracted column and replica and the control, decoder and cell as schematics.
      - 5 (chosen)
      - 10.75
      - 10.95
-     - 1.87
+     - 1.86
    * - ff_hot
      - 7
      - 13.70
      - 13.89
-     - 1.32
+     - 1.33
    * - fs_hot
      - 0
-     - 12.78
-     - stored 1 read wrong (Q falls at 11.26)
+     - 12.77
+     - stored 1 read wrong (Q falls at 11.25)
      - not compared
    * - fs_hot
      - 4 (chosen)
-     - 15.96
+     - 15.95
      - 16.34
-     - 2.36
+     - 2.40
    * - fs_hot
      - 7
      - 22.37
@@ -459,19 +459,19 @@ extracted column and replica and the control, decoder and cell as schematics.
      - 0.80
    * - sf_cold
      - 0
-     - 67.48
-     - stored 1 read wrong (Q falls at 61.50)
+     - 67.44
+     - stored 1 read wrong (Q falls at 61.52)
      - not compared
    * - sf_cold
      - 5 (chosen)
-     - 115.33
-     - 116.94
+     - 115.30
+     - 116.90
      - 1.37
    * - sf_cold
      - 7
-     - 164.91
-     - 163.78
-     - 0.69
+     - 164.89
+     - 163.79
+     - 0.67
 
 .. list-table:: Terms, model / transistors (ns)
    :header-rows: 1
@@ -484,12 +484,12 @@ extracted column and replica and the control, decoder and cell as schematics.
    * - tt
      - 0
      - 11.02 / 11.03
-     - 5.56 / 4.95
-     - 6.46 / none and 4.46
+     - 5.55 / 4.95
+     - 6.46 / none and 4.45
    * - tt
      - 5
      - 11.02 / 11.05
-     - 17.39 / 17.29
+     - 17.39 / 17.28
      - 6.46 / 7.21 and 4.46
    * - tt
      - 7
@@ -498,19 +498,19 @@ extracted column and replica and the control, decoder and cell as schematics.
      - 6.46 / 7.22 and 4.47
    * - ss_cold
      - 0
-     - 115.15 / 115.34
-     - 71.73 / 67.75
-     - 44.41 / none and 30.62
+     - 115.21 / 115.37
+     - 71.65 / 67.86
+     - 44.41 / none and 30.60
    * - ss_cold
      - 5
-     - 115.15 / 115.60
-     - 208.39 / 207.52
-     - 44.41 / 50.45 and 30.63
+     - 115.21 / 115.60
+     - 208.30 / 207.44
+     - 44.41 / 50.43 and 30.63
    * - ss_cold
      - 7
-     - 115.15 / 115.62
-     - 349.98 / 342.99
-     - 44.41 / 50.56 and 30.79
+     - 115.21 / 115.62
+     - 349.89 / 342.99
+     - 44.41 / 50.56 and 30.80
    * - ff_hot
      - 0
      - 4.10 / 4.11
@@ -529,13 +529,13 @@ extracted column and replica and the control, decoder and cell as schematics.
    * - fs_hot
      - 0
      - 6.06 / 6.08
-     - 2.94 / 2.67
+     - 2.93 / 2.67
      - 3.77 / none and 2.50
    * - fs_hot
      - 4
      - 6.06 / 6.08
-     - 6.12 / 6.05
-     - 3.77 / 4.22 and 2.50
+     - 6.11 / 6.04
+     - 3.77 / 4.22 and 2.49
    * - fs_hot
      - 7
      - 6.06 / 6.09
@@ -543,28 +543,28 @@ extracted column and replica and the control, decoder and cell as schematics.
      - 3.77 / 4.20 and 2.51
    * - sf_cold
      - 0
-     - 36.88 / 36.94
-     - 16.13 / 14.37
+     - 36.88 / 36.96
+     - 16.08 / 14.37
      - 14.48 / none and 10.19
    * - sf_cold
      - 5
      - 36.88 / 37.01
-     - 63.98 / 64.23
-     - 14.48 / 15.70 and 10.22
+     - 63.94 / 64.20
+     - 14.48 / 15.69 and 10.22
    * - sf_cold
      - 7
      - 36.88 / 37.01
-     - 113.55 / 111.03
-     - 14.48 / 15.73 and 10.29
+     - 113.53 / 111.03
+     - 14.48 / 15.74 and 10.30
 
-CLK to RWLR agrees within 0.47 ns at every corner. RWLR to SAE follows the transistors within 1.2% at the chosen
-code, where its level is set, and within 3.0% at code 7. It runs long there (7.0 ns at ss_cold), because RWLR to
+CLK to RWLR agrees within 0.41 ns at every corner. RWLR to SAE follows the transistors within 1.2% at the chosen
+code, where its level is set, and within 3.0% at code 7. It runs long there (6.9 ns at ss_cold), because RWLR to
 SAE grows less than linearly with the trim capacitance and the line through the chosen code has the slope
 between codes 0 and 7. SAE to Q carries most of the remaining error. The column deck's output drives a kit
 inverter instead of 5 fF and only its rising edge moves, so its SAE to Q is 0.8 ns short of the rising edge on
 the transistors at tt and 6.0 ns short at ss_cold. The falling edge on the transistors comes earlier than the
 rising edge, by 2.8 ns at tt and 20 ns at ss_cold, so the rising edge sets CLK to Q. At ss_cold SAE to Q is 31
-to 51 ns on the transistors, so Q of a read at code 5 comes 374 ns after CLK, 126 ns before the next edge.
+to 51 ns on the transistors, so Q of a read at code 5 comes 373 ns after CLK, 127 ns before the next edge.
 
 .. list-table:: CPU time of the model bench on commit cc17748, one run a corner
    :header-rows: 1
@@ -590,7 +590,7 @@ budget allows this bench.
 
 The planted fault replica_trim_bit gives the decode gate of thermometer bit t6 the inputs of t5, in the
 schematic and the layout of the replica, so that the sixth trim capacitor is switched in from code 5 on. In
-the CI run of commit 8b0040d the replica bench at tt then gives the same RWLR to SAE at codes 5 and 6
+the CI run of commit 0fe2dd7 the replica bench at tt then gives the same RWLR to SAE at codes 5 and 6
 (21.79 ns), and replica_step_min fails with a step of 1.00. On commit cc17748 the model bench on the same
 fault at tt moved every model figure up by 5.0 ns (35.63 to 40.63 ns at code 5), and model_agreement rose
 from 1.58% to 10.5% (code 7), still within its limit.
@@ -658,8 +658,8 @@ the traffic.
      - 20
      - 0, and 0 of 54 outputs unknown
 
-The results come from the logic bench in the CI run of commit 8b0040d, with the model's defaults. The planted
-fault logic_data_latch opens the data latches without waiting for WE and gives 4,903 failures in the same run,
+The results come from the logic bench in the CI run of commit 0fe2dd7, with the model's defaults. The planted
+fault logic_data_latch opens the data latches without waiting for WE and gives 4,898 failures in the same run,
 all at ss_cold timing, where WE is still high after the falling edge.
 
 Stock flow

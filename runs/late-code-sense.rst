@@ -47,3 +47,6 @@ ss die, so it stands unmet at 318.7 ns, and codes 6 and 7 serve slower clocks.
 Later, the replica's stacks were made to stop once the detector trips, which adds a small gate and 0.4 fF of
 wiring to det. The CI run of commit 8b0040d gives 43.4, 184.9, 244.0 and 321.7 ns at codes 0, 5, 6 and 7, and
 the analysis above still holds.
+
+With the trim capacitors' shelves 0.6 um apart (rule Mn.f), the CI run of commit 0fe2dd7 gives 43.5, 184.8,
+244.0 and 321.7 ns at codes 0, 5, 6 and 7.

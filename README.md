@@ -39,34 +39,34 @@ column and replica. logic_bench and logic_reset come from the model with the con
 rows from the control RTL's routed layout in kit cells. Each die uses the trim code that the search chose on it
 at 27 C and 0.5 V. A row marked as the project's own is not in the specification.
 
-The figures marked CI come from the CI run of commit 8b0040d on a clean clone (`.ci/run`, 3678 s of wall
+The figures marked CI come from the CI run of commit 0fe2dd7 on a clean clone (`.ci/run`, 1928 s of wall
 time), which ended SIGNOFF OPEN for signoff/flusram.toml (every failure on signoff/pending) and SIGNOFF PASS for
 signoff/flusram_column.toml. The other figures come from the single runs named.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| march_typical, march | at least 512 | 512 at every corner, 32 of 32 in the deselect case, no late read, every timed write finished; trim codes 5 / 5 / 5 / 4 / 5; latest SAE 29.6 / 324.1 / 102.3 / 13.2 / 9.6 ns after CLK | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | CI |
+| march_typical, march | at least 512 | 512 at every corner, 32 of 32 in the deselect case, no late read, every timed write finished; trim codes 5 / 5 / 5 / 4 / 5; latest SAE 29.6 / 324.0 / 102.2 / 13.2 / 9.6 ns after CLK | tt / ss_cold / sf_cold / fs_hot / ff_hot | met | CI |
 | write_margin, mean minus 3 sigma | at least 30 mV | 82.4 mV, 100 samples, mean 133.5 mV, sigma 17.0 mV, least sample 99.5 mV, with the 46.5 ns self-timed wordline pulse | sf_cold | met | CI |
-| read_margin | at least 60 mV | 221.7 / 200.1 / 243.5 / 224.4 / 203.7 mV at codes 5 / 5 / 5 / 5 / 4 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| read_margin | at least 60 mV | 221.7 / 200.0 / 243.5 / 224.4 / 203.7 mV at codes 5 / 5 / 5 / 5 / 4 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
 | read_margin_mismatch | at least 60 mV | least of 20 samples 202.3 mV at tt and 207.9 mV at sf_cold, each sample trimmed on its own (codes 4 and 5 at tt, 5 at sf_cold) | tt / sf_cold | met | CI |
 | read_margin_weak (own) | at least 60 mV | 199.3 / 224.4 mV at code 5 | ss_cold / sf_cold | met | CI |
-| mismatch_read (own) | at most 0 words | 0 wrong words on each of 4 mismatch samples, each trimmed to code 5; latest CLK to Q 417.2 ns, latest SAE 353.0 ns | ss_cold | met | CI |
+| mismatch_read (own) | at most 0 words | 0 wrong words on each of 4 mismatch samples, each trimmed to code 5; latest CLK to Q 405.2 ns, latest SAE 342.5 ns | ss_cold | met | CI |
 | access_time | at most 50 ns | 35.8 ns at code 5 | tt | met | CI |
 | access_time_stretch (stretch) | at most 30 ns | 35.8 ns | tt | missed (stretch row, printed as a note) | CI |
 | standby_leakage | at most 2 uA | 1.056 uA | ff_hot | met | CI |
 | active_current | at most 2 uA | 1.983 uA at code 5 (496 fJ a cycle), checkerboard and its inverse over all 16 rows | tt | met | CI |
 | retention (stretch) | at least 256 bits | 256 at every point | every corner at 0 and 70 C, held at 0.35 V | met | CI |
-| model_agreement | at most 15 % | 1.92 / 1.51 / 1.87 / 1.37 / 2.36 %, worst of the chosen code and code 7 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
-| replica_step_min (own) | at least 1.3 | 1.303 / 1.318 | tt / ss_cold | met | CI |
+| model_agreement | at most 15 % | 1.92 / 1.48 / 1.86 / 1.37 / 2.40 %, worst of the chosen code and code 7 | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| replica_step_min (own) | at least 1.3 | 1.304 / 1.319 | tt / ss_cold | met | CI |
 | replica_step_max (own) | at most 1.6 | 1.322 / 1.364 | tt / ss_cold | met | CI |
-| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 321.7 ns (code 6 244.0 ns, code 5 184.9 ns) | ss_cold | missed, pending | CI |
+| late_code_sense (own): RWLR to SAE at code 7 | at most 250 ns | 321.7 ns (code 6 244.0 ns, code 5 184.8 ns) | ss_cold | missed, pending | CI |
 | logic_bench | at most 0 | 0 failures in 28,020 checks, model with the control RTL in Icarus | no corner (tt and ss_cold timing) | met | CI |
 | logic_reset | at most 0 | 0 of 54 outputs unknown after RSTN, model with the control RTL in Icarus | no corner | met | CI |
 | flow_violations | at most 0 | 0 (routing 0, DRC 0 with the flow's deck, antenna 0) | no corner | met | CI |
 | flow_slack_slow | at least 0 | -0.781 ns (worst setup; hold 0.106 ns) at a 0.9416 ns clock, attempt 3 of 3 | no corner (slow Liberty) | missed, pending | CI |
 | flow_slack_fast | at least 0 | -0.045 ns (worst setup; hold 0.154 ns) at a 0.9416 ns clock, attempt 3 of 3 | no corner (fast Liberty) | missed, pending | CI |
-| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 221.7 / 200.1 / 243.5 / 224.4 / 203.7 mV, extracted column and replica | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
-| column and replica DRC, LVS, extraction | zero errors, match | no violation; column 167 devices and 40 ports match, 392.3 um2, 105.8 fF of wiring; replica 131 devices and 8 ports match, 3290.2 um2, 247.0 fF of wiring | | met, SIGNOFF PASS | CI |
+| column_read_margin (signoff/flusram_column.toml) | at least 60 mV | 221.7 / 200.0 / 243.5 / 224.4 / 203.7 mV, extracted column and replica | tt / ss_cold / ff_hot / sf_cold / fs_hot | met | CI |
+| column and replica DRC, LVS, extraction | zero errors, match | no violation; column 167 devices and 40 ports match, 392.3 um2, 105.8 fF of wiring; replica 131 devices and 8 ports match, 3290.2 um2, 246.5 fF of wiring | | met, SIGNOFF PASS | CI |
 | planted faults | each caught | cell_access_length (write_margin), replica_trim_bit (replica_step_min), logic_data_latch (logic_bench) in signoff/flusram.toml; column_read_bitline_via (lvs) in signoff/flusram_column.toml | | caught | CI |
 
 The march runs in two halves side by side: the first powers up and writes and reads the checkerboard, the second
@@ -159,33 +159,33 @@ time). `make devices` writes the device facts of doc/devices.rst.
 ## Benches
 
 `.ci/run` makes the runs below, `signoff run signoff/flusram.toml` and `signoff run signoff/flusram_column.toml`
-side by side. The CI run of commit 8b0040d on a clean clone took 3678 s of wall time on eight cores and 417.2
+side by side. The CI run of commit 0fe2dd7 on a clean clone took 1928 s of wall time on eight cores and 218.5
 CPU-minutes in all (`/usr/bin/time` around `.ci/run`, with the tests and the layout). The CPU of each bench
 below was read from /proc every second from the start of that run, for every process of the run's folder
-(410.6 CPU-minutes were attributed). The allowance is each bench's share of the plan's 200 CPU-minutes.
+(214.0 CPU-minutes were attributed). The allowance is each bench's share of the plan's 200 CPU-minutes.
 
-The run is over the plan's 200 CPU-minutes and its 30-minute aim. Benches whose decks did not change
-(read_margin, retention, standby) took about twice the CPU that the run of 66baa08 gave them on the machine of
-that run (24.6, 18.5 and 1.9 CPU-minutes), so about half of the excess is the machine. The rest is the
-mismatch_read bench (55.6) and the longer active bench (19.3), which are new.
+The run is over the plan's 200 CPU-minutes by 18.5 and over its 30-minute aim by 2.1 minutes. read_margin,
+retention and standby took 26.5, 16.8 and 2.0 CPU-minutes, against 24.6, 18.5 and 1.9 in the run of 66baa08 on
+the machine of that run. The excess is the mismatch_read bench (29.6), which has no allowance yet, and the
+active bench (9.6 against 7).
 
 | Bench | Kind | Rows | Runs | CPU, all runs (min) | Allowance (CPU-min, all runs) |
 |---|---|---|---|---|---|
-| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | 213.6 | 115 |
-| mismatch_read | command: trim search on the mismatch sample, then the whole macro from a preset array, 6 cycles at ss_cold | mismatch_read | 4 | 55.6 | none |
-| read_margin | command: trim search around a nominal die's code, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 49.4 | 27 |
-| retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 31.6 | 20 |
-| active | command: trim search, then 32 cycles of the macro from the written checkerboard | active_current | 1 | 19.3 | 7 |
-| model | command: trim search, control and decoder, replica and column at the corner, the model in Icarus, CLK to Q on a transistor deck at the chosen code and codes 0 and 7 | model_agreement | 5 | 12.3 | 8 |
-| access | command: trim search, then four cycles of the macro from power-up | access_time, access_time_stretch | 1 | 5.4 | 3 |
-| standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 5.0 | 2 |
-| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | 3.9 | 2 |
-| weak_read | command: trim search, then the weak stand-in read at the corner | read_margin_weak | 2 | 1.4 | 1 |
-| write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | 0.9 | 2 |
-| flow | command: kit inverter at the slow Liberty's conditions and at ss_cold, then the control RTL through the stock OpenROAD flow | flow_violations, flow_slack_slow, flow_slack_fast | 1 | 0.1 of ngspice (the flow's own tools run outside the sampled folder) | 3 |
+| march | command: trim search, then two decks of the whole macro side by side (power-up and 32 cycles; written state and 36 cycles) | march_typical, march | 5 | 110.4 | 115 |
+| mismatch_read | command: trim search on the mismatch sample, then the whole macro from a preset array, 6 cycles at ss_cold | mismatch_read | 4 | 29.6 | none |
+| read_margin | command: trim search around a nominal die's code, then the read at the corner (column deck) | read_margin, read_margin_mismatch | 45 | 26.5 | 27 |
+| retention | command: trim search, the array from its written state, 2 us held at 0.35 V, two reads | retention (stretch) | 10 | 16.8 | 20 |
+| active | command: trim search, then 32 cycles of the macro from the written checkerboard | active_current | 1 | 9.6 | 7 |
+| model | command: trim search, control and decoder, replica and column at the corner, the model in Icarus, CLK to Q on a transistor deck at the chosen code and codes 0 and 7 | model_agreement | 5 | 8.1 | 8 |
+| access | command: trim search, then four cycles of the macro from power-up | access_time, access_time_stretch | 1 | 2.5 | 3 |
+| standby | command: trim search, the array from its written state, two writes, then the clock stopped | standby_leakage | 1 | 2.0 | 2 |
+| replica | command: the column deck at the eight codes | replica_step_min, replica_step_max, late_code_sense | 2 | 1.9 | 2 |
+| weak_read | command: trim search, then the weak stand-in read at the corner | read_margin_weak | 2 | 0.7 | 1 |
+| write_margin | deck: DC sweep and timed write of one cell | write_margin | 100 | 0.2 | 2 |
+| flow | command: kit inverter at the slow Liberty's conditions and at ss_cold, then the control RTL through the stock OpenROAD flow | flow_violations, flow_slack_slow, flow_slack_fast | 1 | under 0.1 of ngspice (the flow's own tools run outside the sampled folder) | 3 |
 | logic | command: control RTL inside the model in Icarus, seeded traffic at tt and ss_cold timing and the reset test | logic_bench, logic_reset | 1 | under 0.1 | 0.5 |
-| column (signoff/flusram_column.toml) | command: trim search and read on the extracted column and replica, with DRC, LVS and extraction | column_read_margin | 5 | 4.8, and 0.5 for DRC | 4 |
-| faults | each planted fault's patched copy and its row | the four faults | 4 | 4.2 (replica_trim_bit 3.7, cell_access_length 0.5, the others under 0.1) | 3 |
+| column (signoff/flusram_column.toml) | command: trim search and read on the extracted column and replica, with DRC, LVS and extraction | column_read_margin | 5 | 2.5, and 0.2 for DRC | 4 |
+| faults | each planted fault's patched copy and its row | the four faults | 4 | 1.9 (replica_trim_bit 1.8, cell_access_length 0.1, the others under 0.1) | 3 |
 | periphery, population | deck and command outside CI (`make population`, `make crossings`, `make vectors`) | none | 0 | | |
 
 The allowances add up to 197.5 CPU-minutes, and mismatch_read has none yet. The marches cost the most: each
