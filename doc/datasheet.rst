@@ -695,8 +695,11 @@ Drawn column and replica
 
 The column and the replica are drawn from the kit's device generators and standard cells, with the cells
 mirrored in pairs and the precharge, sense stage, capture flop, Q driver and write driver at the foot. Both
-pass DRC and LVS (signoff's Magic and netgen). The control, the row decoder and the macro's floorplan are not
-drawn yet, so the macro has no area of its own.
+pass the kit's KLayout DRC deck and LVS (Magic's extraction matched by netgen) in the sign-off. That deck's
+check of the space beside lines wider than 10 um (Mn.f) does not see two such lines facing each other, so the
+0.6 um between the replica's wide trim capacitor plates rests on a scan by hand of the GDS, outside the
+project (failure note "Replica trim capacitors too close for wide Metal5"). The control, the row decoder and
+the macro's floorplan are not drawn yet, so the macro has no area of its own.
 
 .. list-table:: Drawn blocks, CI 0fe2dd7
    :header-rows: 1

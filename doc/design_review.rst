@@ -197,5 +197,5 @@ Cases found after landing
      - Two trim capacitor bottom plates wider than 10 um stood 0.4 um apart over 12.79 um (rule Mn.f asks 0.6 um).
      - medium
      - Shelves of trim capacitors 0.6 um apart (failure note "Replica trim capacitors too close for wide Metal5").
-     - a scan of the drawn GDS by hand on commit 5656f39, outside the project; the kit's KLayout deck in the
-       sign-off's drc does not report this case, so no standing check covers it
+     - a scan of the drawn GDS by hand on commits 5656f39 and 5e0c4dd, outside the project; the kit's KLayout
+       deck in the sign-off's drc does not report this case, so no standing check covers it
